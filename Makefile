@@ -1,0 +1,41 @@
+# =============================================================================
+# Makefile   Benches, tests and sign-off of ka_driver
+# =============================================================================
+
+CONFIG  := signoff/ka_driver.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := sparam noise power transient
+TCLSH   ?= tclsh
+
+.PHONY: all table test unit signoff pending clean
+
+all: test
+
+# -----------------------------------------------------------------------------
+# Main benches at the typical corner
+# -----------------------------------------------------------------------------
+table:
+	@for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+test: unit signoff pending
+
+unit:
+	$(TCLSH) tests/all.tcl
+
+signoff:
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

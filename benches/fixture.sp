@@ -1,0 +1,42 @@
+* =============================================================================
+* fixture.sp   Supply, PTAT references and range drive of every bench
+* =============================================================================
+* The supply comes through 100 pH and 0.2 ohm, the greatest supply impedance
+* the pin table allows, so that feedback through vcc shows in every figure.
+* Each reference is PTAT, sourced into its pin with 1 Mohm and 0.1 pF beside it.
+
+.param iref1_27 = 1.25m
+.param iref2_27 = 1.25m
+.param iref3_27 = 3.0m
+
+* -----------------------------------------------------------------------------
+* Supply
+* -----------------------------------------------------------------------------
+Vsupply   vsupply  0        {vdd}
+Lsupply   vsupply  vwire    100p
+Rsupply   vwire    vcc      0.2
+
+* -----------------------------------------------------------------------------
+* References
+* -----------------------------------------------------------------------------
+Biref1    0        iref1    I = {iref1_27}*(temper+273.15)/300.15
+Rleak1    iref1    0        1meg
+Cleak1    iref1    0        0.1p
+Biref2    0        iref2    I = {iref2_27}*(temper+273.15)/300.15
+Rleak2    iref2    0        1meg
+Cleak2    iref2    0        0.1p
+Biref3    0        iref3    I = {iref3_27}*(temper+273.15)/300.15
+Rleak3    iref3    0        1meg
+Cleak3    iref3    0        0.1p
+
+* -----------------------------------------------------------------------------
+* Range drive
+* -----------------------------------------------------------------------------
+* Vrange holds the level, which the operating point alters. The transient
+* bench puts its edges in series with it through Vedges.
+Rrange    rdrive   range    1k
+
+* -----------------------------------------------------------------------------
+* Device under test
+* -----------------------------------------------------------------------------
+xdut      in       out      vcc  0  iref1  iref2  iref3  range  ka_driver

@@ -1,0 +1,36 @@
+* ka_driver DC power from a transient, both ranges
+* =============================================================================
+* power.sp   DC power of both ranges from a transient
+* =============================================================================
+* The idle current is taken from a transient rather than the operating point
+* alone, so a state the operating point reaches falsely does not pass. Each
+* range holds 20 ns, which covers the HBT self-heating, and the last 10 ns of
+* each are averaged. The power counts vcc and what the reference pins take.
+.include ip/ka_driver.sp
+.include benches/fixture.sp
+
+Rport1    in       0        50
+Rload     out      0        50
+Vrange    rdrive   edges    {vdd}
+Vedges    edges    0        pwl(0 0 20n 0 20.02n {-vdd})
+
+.include benches/oppoint.sp
+
+.control
+save i(vsupply) v(vsupply) v(iref1) v(iref2) v(iref3) @biref1[i] @biref2[i] @biref3[i]
+tran 20p 40n
+let pdc = -v(vsupply)*i(vsupply) + v(iref1)*@biref1[i] + v(iref2)*@biref2[i] + v(iref3)*@biref3[i]
+meas tran pdc_high_w avg pdc from=10n to=20n
+meas tran pdc_low_w  avg pdc from=30n to=40n
+let pdc_high_mw = 1000*pdc_high_w
+let pdc_low_mw  = 1000*pdc_low_w
+let pdc_mw      = pdc_high_mw
+if pdc_low_mw > pdc_high_mw
+  let pdc_mw = pdc_low_mw
+end
+echo "pdc_high_mw = $&pdc_high_mw"
+echo "pdc_low_mw = $&pdc_low_mw"
+echo "pdc_mw = $&pdc_mw"
+.endc
+
+.end

@@ -1,0 +1,34 @@
+* ka_driver S-parameters in both ranges, 1 to 60 GHz
+* =============================================================================
+* sparam.sp   S-parameters of both ranges, 1 to 60 GHz
+* =============================================================================
+.include ip/ka_driver.sp
+.include benches/fixture.sp
+
+* -----------------------------------------------------------------------------
+* Ports and range
+* -----------------------------------------------------------------------------
+Vport1    in       0        dc 0 ac 1 portnum 1 z0 50
+Vport2    out      0        dc 0 ac 0 portnum 2 z0 50
+Vrange    rdrive   0        {vdd}
+
+.include benches/oppoint.sp
+
+* -----------------------------------------------------------------------------
+* Both ranges in one run, so a mismatch sample holds for both
+* -----------------------------------------------------------------------------
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+
+alter vrange dc = $range_high
+sp lin 237 1e9 60e9
+wrdata sparam_high.dat S_1_1 S_2_1 S_1_2 S_2_2
+
+alter vrange dc = 0
+sp lin 237 1e9 60e9
+wrdata sparam_low.dat S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+
+.end

@@ -1,0 +1,59 @@
+* =============================================================================
+* ka_driver.sp   Top level: core, networks, terminal wiring, wire loads
+* =============================================================================
+.include ip/passives.sp
+.include ip/input_match.sp
+.include ip/interstage.sp
+.include ip/output_match.sp
+
+.subckt ka_driver rfin rfout vcc gnd iref1 iref2 iref3 range
+
+* -----------------------------------------------------------------------------
+* Drawn core
+* -----------------------------------------------------------------------------
+xcore   rfin b1x cbp b1 c1 e1 m1 b2x b2 c2 e2 m2 b3x b3 c3 e3 c3x rfout
++       vcc gnd iref1 iref2 iref3 range  ka_driver_core
+
+* -----------------------------------------------------------------------------
+* HBT terminal wiring, 5 pH each
+* -----------------------------------------------------------------------------
+* Stage 3 is two devices side by side, so one terminal inductance carries
+* both; that is the pessimistic case against two in parallel.
+xtb1    b1x   b1     terminal_5ph
+xtc1    c1    c1x    terminal_5ph
+xte1    e1    e1d    terminal_5ph
+xtb2    b2x   b2     terminal_5ph
+xtc2    c2    c2x    terminal_5ph
+xte2    e2    gnd    terminal_5ph
+xtb3    b3x   b3     terminal_5ph
+xtc3    c3    c3x    terminal_5ph
+xte3    e3    gnd    terminal_5ph
+
+* -----------------------------------------------------------------------------
+* Networks
+* -----------------------------------------------------------------------------
+xle1    e1d   gnd         inductor_q15 l=75p
+xin     b1x   cbp         input_match  lin=430p
+xis1    c1x   m1   vcc gnd interstage  lc=245p z0=64  deg=30 lb=600p
+xis2    c2x   m2   vcc gnd interstage  lc=330p z0=108 deg=20 lb=100p
+xout    c3x   vcc         output_match lco=475p
+
+* -----------------------------------------------------------------------------
+* Wire loads, estimates until the core is drawn and extracted
+* -----------------------------------------------------------------------------
+Cw_rfin    rfin   gnd  5f
+Cw_b1x     b1x    gnd  4f
+Cw_b1      b1     gnd  3f
+Cw_c1      c1     gnd  3f
+Cw_m1      m1     gnd  4f
+Cw_b2x     b2x    gnd  4f
+Cw_b2      b2     gnd  3f
+Cw_c2      c2     gnd  3f
+Cw_m2      m2     gnd  4f
+Cw_b3x     b3x    gnd  4f
+Cw_b3      b3     gnd  5f
+Cw_c3      c3     gnd  5f
+Cw_c3x     c3x    gnd  5f
+Cw_rfout   rfout  gnd  5f
+
+.ends ka_driver

@@ -1,0 +1,14 @@
+* series C of 30 fF between the ports: |S21| rises with frequency
+V1 p1 0 dc 0 ac 1 portnum 1 z0 50
+V2 p2 0 dc 0 ac 0 portnum 2 z0 50
+C1 p1 p2 30f
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+sp lin 237 1g 60g
+wrdata sp_series_c.dat S_1_1 S_2_1 S_1_2 S_2_2
+quit
+.endc
+.end

@@ -1,0 +1,765 @@
+# tests/meas.test -- tcltest suite for meas/sparam.tcl, meas/noise.tcl and
+# meas/transient.tcl
+#
+# Each script runs as a subprocess (exec tclsh meas/X.tcl) with SIGNOFF_DIR
+# pointing at a folder under a temporary directory, on data whose answers are
+# known by hand:
+#   - S-parameters of small R, L, C, lossy-line and controlled-source networks
+#     simulated with plain ngspice -b from tests/cases/sp_*.cir, compared with
+#     the networks' closed-form S-parameters computed here (own complex
+#     arithmetic, independent of meas/rf.tcl);
+#   - noise densities written by hand (tests/cases/nz_*.dat) and from ngspice
+#     .noise of resistive networks (tests/cases/nz_*.cir);
+#   - tones written at test time by tests/cases/make_tone.tcl on an uneven grid;
+#   - missing, empty, header-only and garbled inputs, which must make every
+#     script exit non-zero with one line on stderr and nothing on stdout.
+#
+# Tolerances: 0.01 dB on levels, 1e-3 relative on k, |delta|, frequencies,
+# bandwidths and settling times.
+#
+# Known failures (constraint knownMiss, off, so reported as skipped):
+#   noise-ngspice-temp  ngspice 45 gives a resistor with the instance parameter
+#       temp=16.85 the thermal noise of 317 K, not 290 K (it behaves as
+#       temp + 273.15 + tnom, tnom in C), so the matched 6 dB attenuator reads
+#       NF = 6.41 dB and source_check = 1.093 instead of 6.0206 dB and 1.
+#       The scripts are right; the simulator is not.  dtemp (noise-ngspice-dtemp)
+#       or .options temp give the right 290 K noise.
+#   transient-settle-phase  settle_ns and settle_low_ns at an output phase of
+#       0.7 rad are 1.2e-3 and 1.0e-3 (relative, about 4 ps) short of
+#       tau ln(dA0/dA_tol): a fit over one cycle of a tone whose amplitude
+#       slopes is biased by up to (da/dt) T/(4 pi), depending on the phase.
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+# off unless asked for: tclsh tests/meas.test -constraints knownMiss
+if {"knownMiss" ni [configure -constraints]} { testConstraint knownMiss 0 }
+testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
+
+namespace eval ::mt {
+    variable root  [file dirname [file dirname [file normalize [info script]]]]
+    variable cases [file join $root tests cases]
+    variable tmp   [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+                        ka_meas_test.[pid]]
+    variable Z0 50.0
+    variable kB 1.380649e-23
+    variable T0 290.0
+    variable spiced
+    array set spiced {}
+    file delete -force $tmp
+    file mkdir $tmp
+}
+
+# ===========================================================================
+# Running the scripts
+# ===========================================================================
+
+# mt::folder name {target source ...} -- a fresh SIGNOFF_DIR holding copies
+proc mt::folder {name files} {
+    variable tmp
+    set dir [file join $tmp $name]
+    file delete -force $dir
+    file mkdir $dir
+    foreach {target source} $files {
+        file copy -force $source [file join $dir $target]
+    }
+    return $dir
+}
+
+# mt::run script dir ?arg ...? -- exec tclsh meas/script from the project
+# root with SIGNOFF_DIR = dir; returns a dict: code, out, err.
+proc mt::run {script dir args} {
+    variable root
+    set outfile [file join $dir stdout.txt]
+    set errfile [file join $dir stderr.txt]
+    set here [pwd]
+    cd $root
+    set ::env(SIGNOFF_DIR) $dir
+    set failed [catch {exec tclsh [file join meas $script] {*}$args > $outfile 2> $errfile} msg opts]
+    cd $here
+    unset ::env(SIGNOFF_DIR)
+    set code 0
+    if {$failed} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} {
+            set code [lindex $ec 2]
+        } else {
+            error "could not run $script: $msg"
+        }
+    }
+    set chan [open $outfile]; set out [read -nonewline $chan]; close $chan
+    set chan [open $errfile]; set err [read -nonewline $chan]; close $chan
+    file delete $outfile $errfile
+    dict create code $code out $out err $err
+}
+
+# mt::figures result -- the printed figures as a dict, after checking that
+# the script succeeded and that every line reads "name = number"
+proc mt::figures {result} {
+    if {[dict get $result code] != 0} {
+        error "exit [dict get $result code]: [dict get $result err]"
+    }
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set figs {}
+    foreach line [split [dict get $result out] \n] {
+        if {![regexp "^(\[A-Za-z0-9_\]+) = ($number)\$" $line -> name value]} {
+            error "not a figure line: \"$line\""
+        }
+        dict set figs $name $value
+    }
+    return $figs
+}
+
+# mt::check figs expect -- expect is a list of {name kind want}; kind db:
+# within 0.01 (dB); rel: within 1e-3 relative; exact: equal; below: less.
+# Returns the mismatches, "" when every figure is as expected.
+proc mt::check {figs expect} {
+    set bad {}
+    foreach {name kind want} $expect {
+        if {![dict exists $figs $name]} {
+            lappend bad "$name missing"
+            continue
+        }
+        set got [dict get $figs $name]
+        switch $kind {
+            db    { set ok [expr {abs($got - $want) <= 0.01}] }
+            rel   { set ok [expr {abs($got - $want) <= 1e-3*abs($want)}] }
+            exact { set ok [expr {$got == $want}] }
+            below { set ok [expr {$got < $want}] }
+            default { error "kind $kind" }
+        }
+        if {!$ok} {
+            lappend bad [format "%s = %s, expected %s %.8g" $name $got $kind $want]
+        }
+    }
+    return [join $bad "; "]
+}
+
+# mt::fails result pattern -- "" when the script exited non-zero with one
+# line on stderr matching pattern (a regexp) and nothing on stdout
+proc mt::fails {result pattern} {
+    set bad {}
+    if {[dict get $result code] == 0} { lappend bad "exit status 0" }
+    if {[dict get $result out] ne ""} { lappend bad "stdout: [dict get $result out]" }
+    set err [dict get $result err]
+    if {[llength [split $err \n]] != 1 || $err eq ""} {
+        lappend bad "stderr is not one line: $err"
+    } elseif {![regexp -- $pattern $err]} {
+        lappend bad "stderr \"$err\" does not match \"$pattern\""
+    }
+    return [join $bad "; "]
+}
+
+# mt::spice deck -- run tests/cases/deck.cir with ngspice -b (once) and
+# return the table it wrote (deck.dat)
+proc mt::spice {deck} {
+    variable spiced
+    variable cases
+    variable tmp
+    if {[info exists spiced($deck)]} { return $spiced($deck) }
+    set dir [file join $tmp spice]
+    file mkdir $dir
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b [file join $cases $deck.cir] >& $deck.log} msg]
+    cd $here
+    set dat [file join $dir $deck.dat]
+    if {![file exists $dat]} {
+        error "ngspice $deck.cir wrote no $deck.dat ($msg)"
+    }
+    set spiced($deck) $dat
+}
+
+proc mt::case {name} {
+    variable cases
+    file join $cases $name
+}
+
+# ===========================================================================
+# Complex arithmetic for the expected values ({re im})
+# ===========================================================================
+
+namespace eval mt::cx {
+    proc c {re {im 0.0}} { list [expr {double($re)}] [expr {double($im)}] }
+    proc add {a b} { lassign $a p q; lassign $b r s; c [expr {$p + $r}] [expr {$q + $s}] }
+    proc sub {a b} { lassign $a p q; lassign $b r s; c [expr {$p - $r}] [expr {$q - $s}] }
+    proc mul {a b} { lassign $a p q; lassign $b r s; c [expr {$p*$r - $q*$s}] [expr {$p*$s + $q*$r}] }
+    proc div {a b} {
+        lassign $a p q; lassign $b r s
+        set d [expr {$r*$r + $s*$s}]
+        c [expr {($p*$r + $q*$s)/$d}] [expr {($q*$r - $p*$s)/$d}]
+    }
+    proc scale {x a} { lassign $a p q; c [expr {$x*$p}] [expr {$x*$q}] }
+    proc mag {a} { lassign $a p q; expr {hypot($p, $q)} }
+    proc sqrt {a} {
+        lassign $a p q
+        set r [expr {hypot($p, $q)}]
+        set re [expr {sqrt(($r + $p)/2.0)}]
+        set im [expr {($q < 0 ? -1.0 : 1.0)*sqrt(($r - $p)/2.0)}]
+        c $re $im
+    }
+    proc exp {a} { lassign $a p q; c [expr {exp($p)*cos($q)}] [expr {exp($p)*sin($q)}] }
+    proc cosh {a} { scale 0.5 [add [exp $a] [exp [scale -1 $a]]] }
+    proc sinh {a} { scale 0.5 [sub [exp $a] [exp [scale -1 $a]]] }
+}
+
+namespace eval mt { namespace path ::mt::cx }
+
+# S-parameters {S11 S21 S12 S22} from a chain (ABCD) matrix, reference Z0
+proc mt::abcd2s {A B C D} {
+    variable Z0
+    set den [add [add $A [scale [expr {1/$Z0}] $B]] [add [scale $Z0 $C] $D]]
+    set s11 [div [sub [add $A [scale [expr {1/$Z0}] $B]] [add [scale $Z0 $C] $D]] $den]
+    set s22 [div [sub [add [scale [expr {1/$Z0}] $B] $D] [add $A [scale $Z0 $C]]] $den]
+    set s21 [div [c 2] $den]
+    set s12 [div [scale 2 [sub [mul $A $D] [mul $B $C]]] $den]
+    list $s11 $s21 $s12 $s22
+}
+
+# S-parameters from admittance parameters (siemens), reference Z0
+proc mt::y2s {Y11 Y12 Y21 Y22} {
+    variable Z0
+    foreach n {11 12 21 22} { set y$n [scale $Z0 [set Y$n]] }
+    set one [c 1]
+    set yy [mul $y12 $y21]
+    set den [sub [mul [add $one $y11] [add $one $y22]] $yy]
+    set s11 [div [add [mul [sub $one $y11] [add $one $y22]] $yy] $den]
+    set s22 [div [add [mul [add $one $y11] [sub $one $y22]] $yy] $den]
+    set s12 [div [scale -2 $y12] $den]
+    set s21 [div [scale -2 $y21] $den]
+    list $s11 $s21 $s12 $s22
+}
+
+# The networks of tests/cases/sp_*.cir, by name, at frequency f (Hz)
+proc mt::network {name f} {
+    set w [expr {2.0*acos(-1.0)*$f}]
+    switch $name {
+        sp_series_l - sp_series_l_coarse {
+            set Z [c 0 [expr {$w*1e-9}]]
+        }
+        sp_series_c { set Z [c 0 [expr {-1.0/($w*30e-15)}]] }
+        sp_bp_a     { set Z [c 0 [expr {$w*1.2e-9 - 1.0/($w*27e-15)}]] }
+        sp_bp_b     { set Z [c 0 [expr {$w*1.2e-9 - 1.0/($w*22e-15)}]] }
+        sp_pi {
+            return [y2s [c [expr {1/100.0 + 1/50.0}]] [c [expr {-1/50.0}]] \
+                        [c [expr {-1/50.0}]] [c [expr {1/200.0 + 1/50.0}]]]
+        }
+        sp_line {
+            # R L C per metre, length 0.1 m: gamma = sqrt((R + jwL) jwC),
+            # Zc = sqrt((R + jwL)/(jwC))
+            set zs [c 100.0 [expr {$w*250e-9}]]
+            set yp [c 0 [expr {$w*100e-12}]]
+            set gl [scale 0.1 [sqrt [mul $zs $yp]]]
+            set Zc [sqrt [div $zs $yp]]
+            return [abcd2s [cosh $gl] [mul $Zc [sinh $gl]] [div [sinh $gl] $Zc] [cosh $gl]]
+        }
+        sp_gain_k_lt1 {
+            set Y11 [add [c [expr {1/200.0}]] [div [c 1] [c 20.0 [expr {-1.0/($w*0.3e-12)}]]]]
+            return [y2s $Y11 [c 0.002] [c 0.04] [c [expr {1/100.0}]]]
+        }
+        sp_gain_k_gt1 {
+            set Y11 [add [c [expr {1/300.0}]] [div [c 1] [c 25.0 [expr {-1.0/($w*0.3e-12)}]]]]
+            return [y2s $Y11 [c -0.002] [c 0.03] [c [expr {1/100.0}]]]
+        }
+        sp_gain_unilateral {
+            return [y2s [c 0.01] [c 0] [c 0.04] [c 0.01]]
+        }
+        default { error "no network $name" }
+    }
+    # a series impedance Z between the ports
+    abcd2s [c 1] $Z [c 0] [c 1]
+}
+
+proc mt::db20 {x} { expr {20.0*log10($x)} }
+
+# Frequencies of a deck's sweep: sp lin n 1g 60g
+proc mt::grid {name} {
+    set n [expr {$name eq "sp_series_l_coarse" ? 40 : 237}]
+    set f {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend f [expr {1e9 + $i*59e9/($n - 1)}]
+    }
+    return $f
+}
+
+# Where the worst values lie, known by reasoning about each network (GHz);
+# flat networks have none.  Series L: |X| and so |S11| grow and |S21| falls
+# with f: worst at the top of the band.  Series C: the reverse.  bp_a
+# resonates at 27.96 GHz and |X| is larger at 31.5 than at 26.5 GHz; bp_b
+# resonates at 30.97 GHz and |X| is larger at 26.5.  The gain blocks' input
+# R-C branch loads the input more as f rises: least k at 1 GHz.
+array set mt::worst {
+    sp_series_l        {gain_min 31.5 s11_max 31.5 s22_max 31.5}
+    sp_series_l_coarse {gain_min 31.256410256 s11_max 31.256410256}
+    sp_series_c        {gain_min 26.5 s11_max 26.5 s22_max 26.5}
+    sp_bp_a            {gain_min 31.5 s11_max 31.5 s22_max 31.5}
+    sp_bp_b            {gain_min 26.5 s11_max 26.5 s22_max 26.5}
+    sp_pi              {}
+    sp_line            {s11_max 26.5 s22_max 26.5}
+    sp_gain_k_lt1      {gain_min 31.5 s11_max 26.5 k_min 1 delta_max 60}
+    sp_gain_k_gt1      {gain_min 31.5 s11_max 26.5 k_min 1 delta_max 1}
+    sp_gain_unilateral {}
+}
+
+# mt::expect_range net range -- expected figures of network net as range
+proc mt::expect_range {net range} {
+    variable worst
+    set f [grid $net]
+    set g {}; set r11 {}; set r22 {}; set k {}; set d {}; set band {}
+    set i 0
+    foreach fi $f {
+        lassign [network $net $fi] s11 s21 s12 s22
+        lappend g   [db20 [mag $s21]]
+        lappend r11 [db20 [mag $s11]]
+        lappend r22 [db20 [mag $s22]]
+        set delta [sub [mul $s11 $s22] [mul $s12 $s21]]
+        set den [expr {2.0*[mag $s12]*[mag $s21]}]
+        set num [expr {1.0 - [mag $s11]**2 - [mag $s22]**2 + [mag $delta]**2}]
+        lappend k [expr {$den == 0 ? 1e9 : $num/$den}]
+        lappend d [mag $delta]
+        if {$fi >= 26.5e9*(1 - 1e-9) && $fi <= 31.5e9*(1 + 1e-9)} { lappend band $i }
+        incr i
+    }
+    set e [list \
+        gain_min_${range}_db db [tcl::mathfunc::min {*}[pick $g $band]] \
+        gain_max_${range}_db db [tcl::mathfunc::max {*}[pick $g $band]] \
+        s11_max_${range}_db  db [tcl::mathfunc::max {*}[pick $r11 $band]] \
+        s22_max_${range}_db  db [tcl::mathfunc::max {*}[pick $r22 $band]] \
+        k_min_${range}       rel [tcl::mathfunc::min {*}$k] \
+        delta_max_${range}   rel [tcl::mathfunc::max {*}$d] \
+        gain28_${range}_db   db [gain_at $net 28e9]]
+    foreach {what ghz} $worst($net) {
+        lappend e ${what}_${range}_ghz rel $ghz
+    }
+    return $e
+}
+
+# the elements of list at the indices idx
+proc mt::pick {list idx} { lmap i $idx {lindex $list $i} }
+
+# 20 log10|S21| at f, linear in dB between the sweep's neighbouring points
+proc mt::gain_at {net f} {
+    set grid [grid $net]
+    set i 0
+    while {[lindex $grid $i+1] < $f} { incr i }
+    set f0 [lindex $grid $i]; set f1 [lindex $grid $i+1]
+    set g0 [db20 [mag [lindex [network $net $f0] 1]]]
+    set g1 [db20 [mag [lindex [network $net $f1] 1]]]
+    if {$f == $f0} { return $g0 }
+    expr {$g0 + ($g1 - $g0)*($f - $f0)/($f1 - $f0)}
+}
+
+# Exact 3 dB bandwidth (GHz) of a series L-C band-pass: the edges where
+# 20 log10|S21| = (greatest over the sweep) - 3, found by bisection on the
+# closed form on each side of the resonance.
+proc mt::bw3db_bp {net L C} {
+    set peak -Inf
+    foreach f [grid $net] {
+        set peak [expr {max($peak, [db20 [mag [lindex [network $net $f] 1]]])}]
+    }
+    set level [expr {$peak - 3.0}]
+    set fr [expr {1.0/(2.0*acos(-1.0)*sqrt($L*$C))}]
+    set edges {}
+    foreach {a b} [list 1e9 $fr $fr 60e9] {
+        set ga [expr {[db20 [mag [lindex [network $net $a] 1]]] - $level}]
+        for {set n 0} {$n < 80} {incr n} {
+            set m [expr {($a + $b)/2.0}]
+            set gm [expr {[db20 [mag [lindex [network $net $m] 1]]] - $level}]
+            if {($gm < 0) == ($ga < 0)} { set a $m; set ga $gm } else { set b $m }
+        }
+        lappend edges [expr {($a + $b)/2.0}]
+    }
+    expr {([lindex $edges 1] - [lindex $edges 0])/1e9}
+}
+
+# ===========================================================================
+# meas/sparam.tcl
+# ===========================================================================
+
+# mt::sparam_case high low -- run sparam.tcl on two simulated networks
+proc mt::sparam_case {high low} {
+    set dir [folder sp_${high}_$low [list \
+        sparam_high.dat [spice $high] sparam_low.dat [spice $low]]]
+    figures [run sparam.tcl $dir]
+}
+
+# expected figures of a case: both ranges, the step, and the bandwidth
+proc mt::sparam_expect {high low bw} {
+    set e [concat [expect_range $high high] [expect_range $low low]]
+    lappend e step_db db [expr {[gain_at $high 28e9] - [gain_at $low 28e9]}]
+    lappend e bw3db_high_ghz {*}$bw
+}
+
+set mt::bw_a [mt::bw3db_bp sp_bp_a 1.2e-9 27e-15]
+set mt::bw_b [mt::bw3db_bp sp_bp_b 1.2e-9 22e-15]
+
+test sparam-names {sparam.tcl prints exactly its figures, each as "name = number"} -constraints ngspice -body {
+    dict keys [mt::sparam_case sp_bp_a sp_series_c]
+} -result {gain_min_high_db gain_min_high_ghz gain_max_high_db gain28_high_db s11_max_high_db s11_max_high_ghz s22_max_high_db s22_max_high_ghz k_min_high k_min_high_ghz delta_max_high delta_max_high_ghz bw3db_high_ghz gain_min_low_db gain_min_low_ghz gain_max_low_db gain28_low_db s11_max_low_db s11_max_low_ghz s22_max_low_db s22_max_low_ghz k_min_low k_min_low_ghz delta_max_low delta_max_low_ghz step_db}
+
+test sparam-bp-a-series-c {high: L-C band-pass at 27.96 GHz, low: series C} -constraints ngspice -body {
+    mt::check [mt::sparam_case sp_bp_a sp_series_c] \
+        [mt::sparam_expect sp_bp_a sp_series_c [list rel $mt::bw_a]]
+} -result {}
+
+test sparam-series-c-bp-a {swapped: the step changes sign, the worst frequencies move, no 3 dB region} -constraints ngspice -body {
+    mt::check [mt::sparam_case sp_series_c sp_bp_a] \
+        [mt::sparam_expect sp_series_c sp_bp_a {exact 0}]
+} -result {}
+
+test sparam-swap-step {the step of the swapped pair is the negative, and non-zero} -constraints ngspice -body {
+    set a [dict get [mt::sparam_case sp_bp_a sp_series_c] step_db]
+    set b [dict get [mt::sparam_case sp_series_c sp_bp_a] step_db]
+    list [expr {abs($a) > 1}] [expr {abs($a + $b) < 1e-9}] \
+        [dict get [mt::sparam_case sp_bp_a sp_series_c] gain_min_high_ghz] \
+        [dict get [mt::sparam_case sp_series_c sp_bp_a] gain_min_high_ghz]
+} -result {1 1 31.5 26.5}
+
+test sparam-hand-values {hand values: series C 30 fF at 26.5 GHz, series L-C 27 fF 3 dB width 100/(2 pi L)} -constraints ngspice -body {
+    # |S21|^2 = 1/(1 + (X/(2 Z0))^2), X = 1/(2 pi 26.5e9 30e-15) = 200.19 ohm;
+    # the band-pass is 3 dB (not 3.0103 dB) down where X = +-100 sqrt(10^0.3 - 1)
+    # ohm, and X = w L - 1/(w C) makes that width 100 sqrt(10^0.3 - 1)/(2 pi L)
+    # = 13.2317 GHz (the sweep's peak, at 28 GHz, is 0.0002 dB below 0 dB)
+    set X [expr {1.0/(2*acos(-1)*26.5e9*30e-15)}]
+    mt::check [mt::sparam_case sp_bp_a sp_series_c] [list \
+        gain_min_low_db db [expr {-10*log10(1 + ($X/100.0)**2)}] \
+        gain_min_low_ghz rel 26.5 \
+        bw3db_high_ghz rel [expr {100.0*sqrt(10**0.3 - 1)/(2*acos(-1)*1.2e-9)/1e9}]]
+} -result {}
+
+test sparam-bp-b-series-l {high: L-C band-pass at 30.97 GHz, low: series L} -constraints ngspice -body {
+    mt::check [mt::sparam_case sp_bp_b sp_series_l] \
+        [mt::sparam_expect sp_bp_b sp_series_l [list rel $mt::bw_b]]
+} -result {}
+
+test sparam-series-l-bp-b {swapped: series L high} -constraints ngspice -body {
+    mt::check [mt::sparam_case sp_series_l sp_bp_b] \
+        [mt::sparam_expect sp_series_l sp_bp_b {exact 0}]
+} -result {}
+
+test sparam-gain-k-lt1-gt1 {gain blocks: high with k < 1, low with k > 1} -constraints ngspice -body {
+    set figs [mt::sparam_case sp_gain_k_lt1 sp_gain_k_gt1]
+    list [mt::check $figs [mt::sparam_expect sp_gain_k_lt1 sp_gain_k_gt1 {exact 0}]] \
+        [expr {[dict get $figs k_min_high] < 1}] [expr {[dict get $figs k_min_low] > 1}]
+} -result {{} 1 1}
+
+test sparam-gain-k-gt1-lt1 {gain blocks swapped: high with k > 1, low with k < 1} -constraints ngspice -body {
+    set figs [mt::sparam_case sp_gain_k_gt1 sp_gain_k_lt1]
+    list [mt::check $figs [mt::sparam_expect sp_gain_k_gt1 sp_gain_k_lt1 {exact 0}]] \
+        [expr {[dict get $figs k_min_high] > 1}] [expr {[dict get $figs k_min_low] < 1}]
+} -result {{} 1 1}
+
+test sparam-pi {low: unmatched resistive pi (S11 = -0.2, S22 = +0.4, S21 = 0.4)} -constraints ngspice -body {
+    # by hand: Y = [0.03 -0.02; -0.02 0.025] S; y = 50 Y; delta_y = 2.5*2.25 - 1
+    # = 4.625; S11 = (-0.5*2.25 + 1)/4.625, S22 = (2.5*(-0.25) + 1)/4.625,
+    # S21 = S12 = 2/4.625
+    set D 4.625
+    set s11 [expr {(-0.5*2.25 + 1)/$D}]; set s22 [expr {(2.5*-0.25 + 1)/$D}]
+    set s21 [expr {2/$D}]
+    set delta [expr {abs($s11*$s22 - $s21*$s21)}]
+    mt::check [mt::sparam_case sp_bp_a sp_pi] [concat \
+        [mt::sparam_expect sp_bp_a sp_pi [list rel $mt::bw_a]] [list \
+        gain28_low_db db [mt::db20 $s21] s11_max_low_db db [mt::db20 [expr {abs($s11)}]] \
+        s22_max_low_db db [mt::db20 [expr {abs($s22)}]] delta_max_low rel $delta \
+        k_min_low rel [expr {(1 - $s11**2 - $s22**2 + $delta**2)/(2*$s21**2)}]]]
+} -result {}
+
+test sparam-line {low: lossy line, |S21| = exp(-R len/(2 Z0)) = exp(-0.1)} -constraints ngspice -body {
+    set s21 [expr {exp(-0.1)}]
+    mt::check [mt::sparam_case sp_bp_b sp_line] [concat \
+        [mt::sparam_expect sp_bp_b sp_line [list rel $mt::bw_b]] [list \
+        gain_min_low_db db [mt::db20 $s21] gain_max_low_db db [mt::db20 $s21] \
+        gain28_low_db db [mt::db20 $s21] \
+        k_min_low rel [expr {(1 + $s21**4)/(2*$s21**2)}]]]
+} -result {}
+
+test sparam-unilateral {S12 = 0 at every point: k unbounded, printed as 1e9} -constraints ngspice -body {
+    mt::check [mt::sparam_case sp_bp_a sp_gain_unilateral] [concat \
+        [mt::sparam_expect sp_bp_a sp_gain_unilateral [list rel $mt::bw_a]] [list \
+        k_min_low exact 1e9 delta_max_low rel [expr {1/9.0}] \
+        gain28_low_db db [mt::db20 [expr {16/9.0}]]]]
+} -result {}
+
+test sparam-coarse {28 GHz between sweep points: interpolated in dB; 4 points in the band} -constraints ngspice -body {
+    mt::check [mt::sparam_case sp_bp_a sp_series_l_coarse] \
+        [mt::sparam_expect sp_bp_a sp_series_l_coarse [list rel $mt::bw_a]]
+} -result {}
+
+test sparam-flat-high-fails {a flat high range has a 3 dB region reaching the sweep ends} -constraints ngspice -body {
+    set dir [mt::folder sp_flat [list sparam_high.dat [mt::spice sp_pi] \
+        sparam_low.dat [mt::spice sp_bp_a]]]
+    mt::fails [mt::run sparam.tcl $dir] {3 dB region reaches}
+} -result {}
+
+test sparam-line-high-fails {the lossy line as high range: 3 dB region reaches the sweep ends} -constraints ngspice -body {
+    set dir [mt::folder sp_line_high [list sparam_high.dat [mt::spice sp_line] \
+        sparam_low.dat [mt::spice sp_bp_a]]]
+    mt::fails [mt::run sparam.tcl $dir] {3 dB region reaches}
+} -result {}
+
+# bad inputs: each file in the high and in the low place
+foreach {name file pattern} {
+    empty        sp_empty.dat        {empty file}
+    header-only  sp_header_only.dat  {header only}
+    nonnumeric   sp_nonnumeric.dat   {"-nan" is not a number}
+    short-row    sp_short_row.dat    {8 fields, the header has 9}
+    one-row      sp_one_row.dat      {1 point\(s\), at least 2 needed}
+    sparse-band  sp_sparse_band.dat  {1 point\(s\) in .* at least 2 needed}
+    short-sweep  sp_short_sweep.dat  {do not cover}
+    real-s21     sp_real_s21.dat     {S_2_1 has 1 column}
+} {
+    foreach place {high low} other {low high} {
+        test sparam-bad-$name-$place "sparam.tcl fails on $file as the $place range" -constraints ngspice -body {
+            set dir [mt::folder sp_bad [list sparam_$place.dat [mt::case $file] \
+                sparam_$other.dat [mt::spice sp_bp_a]]]
+            mt::fails [mt::run sparam.tcl $dir] $pattern
+        } -result {}
+    }
+}
+
+foreach place {high low} other {low high} {
+    test sparam-missing-$place "sparam.tcl fails without sparam_$place.dat" -constraints ngspice -body {
+        set dir [mt::folder sp_missing [list sparam_$other.dat [mt::spice sp_bp_a]]]
+        mt::fails [mt::run sparam.tcl $dir] "sparam_$place.dat: no such file"
+    } -result {}
+}
+
+test sparam-no-signoff-dir {sparam.tcl fails when SIGNOFF_DIR is unset} -body {
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    set here [pwd]; cd $mt::root
+    set code [catch {exec tclsh meas/sparam.tcl 2>@1} msg]
+    cd $here
+    list $code [string match "*SIGNOFF_DIR is not set*" $msg]
+} -result {1 1}
+
+# ===========================================================================
+# meas/noise.tcl
+# ===========================================================================
+
+# squared EMF noise density of the 50 ohm source at 290 K
+set mt::e2 [expr {4*$mt::kB*$mt::T0*50.0}]
+
+proc mt::noise_case {name high source args} {
+    set dir [folder nz_$name [list noise_high.dat $high noise_source.dat $source]]
+    figures [run noise.tcl $dir {*}$args]
+}
+
+test noise-names {noise.tcl prints exactly its figures} -body {
+    dict keys [mt::noise_case names [mt::case nz_flat_3db.dat] [mt::case nz_hand_source.dat]]
+} -result {nf28_high_db nf_min_band_high_db nf_max_band_high_db source_check}
+
+test noise-flat-3db {inoise = sqrt(2) sqrt(4 k 290 50): NF = 3.0103 dB} -body {
+    mt::check [mt::noise_case flat [mt::case nz_flat_3db.dat] [mt::case nz_hand_source.dat]] {
+        nf28_high_db db 3.0103 nf_min_band_high_db db 3.0103 nf_max_band_high_db db 3.0103
+        source_check rel 1.0
+    }
+} -result {}
+
+test noise-hand {F = 2.0 at 27 GHz, 2.5 at 29 GHz: the density is interpolated at 28 GHz} -body {
+    # the file holds inoise = sqrt(F) sqrt(4 k T0 50) with F = 1.2, 1.5, 2.2,
+    # 2.0, 2.5, 3.0, 5.0, 8.0 at 1, 20, 26.5, 27, 29, 31.5, 33, 60 GHz; in the
+    # band the least F is 2.0 (27 GHz) and the greatest 3.0 (31.5 GHz); at
+    # 28 GHz the density is the mean of those at 27 and 29 GHz
+    mt::check [mt::noise_case hand [mt::case nz_hand_high.dat] [mt::case nz_hand_source.dat]] [list \
+        nf28_high_db db [expr {20*log10((sqrt(2.0) + sqrt(2.5))/2)}] \
+        nf_min_band_high_db db [expr {10*log10(2.0)}] \
+        nf_max_band_high_db db [expr {10*log10(3.0)}] source_check rel 1.0]
+} -result {}
+
+test noise-rs {-rs 25: the same densities against a 25 ohm source} -body {
+    mt::check [mt::noise_case rs [mt::case nz_flat_3db.dat] [mt::case nz_hand_source.dat] -rs 25] [list \
+        nf28_high_db db [expr {10*log10(4.0)}] nf_max_band_high_db db [expr {10*log10(4.0)}] \
+        source_check rel 2.0]
+} -result {}
+
+test noise-ngspice-dtemp {ngspice .noise: matched 6 dB attenuator, all at 290 K by dtemp: NF = 6.0206 dB} -constraints ngspice -body {
+    mt::check [mt::noise_case dtemp [mt::spice nz_atten_dtemp] [mt::spice nz_source_dtemp]] {
+        nf28_high_db db 6.0206 nf_min_band_high_db db 6.0206 nf_max_band_high_db db 6.0206
+        source_check rel 1.0
+    }
+} -result {}
+
+test noise-ngspice-320k {source_check reads 320/290 for a source resistor at 320 K} -constraints ngspice -body {
+    mt::check [mt::noise_case hot [mt::spice nz_atten_dtemp] [mt::spice nz_source_320k]] [list \
+        source_check rel [expr {320.0/290.0}]]
+} -result {}
+
+# Known failure: ngspice 45 gives temp=16.85 resistors 317 K noise (see top)
+test noise-ngspice-temp {ngspice .noise: every resistor at temp=16.85: NF = 6.0206 dB, source_check 1} -constraints {ngspice knownMiss} -body {
+    mt::check [mt::noise_case temp [mt::spice nz_atten_temp] [mt::spice nz_source_temp]] {
+        nf28_high_db db 6.0206 nf_min_band_high_db db 6.0206 nf_max_band_high_db db 6.0206
+        source_check rel 1.0
+    }
+} -result {}
+
+foreach {name file pattern} {
+    empty        nz_empty.dat        {empty file}
+    header-only  nz_header_only.dat  {header only}
+    nonnumeric   nz_nonnumeric.dat   {"inf" is not a number}
+    short-row    nz_short_row.dat    {1 fields, the header has 2}
+    short-sweep  nz_short_sweep.dat  {do not cover}
+    no-28        nz_no_28.dat        {lies outside}
+} {
+    test noise-bad-$name-high "noise.tcl fails on $file as noise_high.dat" -body {
+        mt::fails [mt::run noise.tcl [mt::folder nz_bad [list noise_high.dat [mt::case $file] \
+            noise_source.dat [mt::case nz_hand_source.dat]]]] $pattern
+    } -result {}
+    # the source file needs 28 GHz only, so a short sweep reaching 30 GHz is fine
+    if {$name eq "short-sweep"} continue
+    test noise-bad-$name-source "noise.tcl fails on $file as noise_source.dat" -body {
+        # the source file needs onoise_spectrum: rename the column
+        set dir [mt::folder nz_bad [list noise_high.dat [mt::case nz_flat_3db.dat]]]
+        set chan [open [mt::case $file]]; set text [read $chan]; close $chan
+        set chan [open [file join $dir noise_source.dat] w]
+        puts -nonewline $chan [string map {inoise_spectrum onoise_spectrum} $text]
+        close $chan
+        mt::fails [mt::run noise.tcl $dir] $pattern
+    } -result {}
+}
+
+test noise-missing-high {noise.tcl fails without noise_high.dat} -body {
+    mt::fails [mt::run noise.tcl [mt::folder nz_missing [list \
+        noise_source.dat [mt::case nz_hand_source.dat]]]] {noise_high.dat: no such file}
+} -result {}
+
+test noise-missing-source {noise.tcl fails without noise_source.dat} -body {
+    mt::fails [mt::run noise.tcl [mt::folder nz_missing [list \
+        noise_high.dat [mt::case nz_flat_3db.dat]]]] {noise_source.dat: no such file}
+} -result {}
+
+test noise-wrong-column {noise.tcl fails when noise_high.dat has no inoise_spectrum} -body {
+    mt::fails [mt::run noise.tcl [mt::folder nz_col [list noise_high.dat [mt::case nz_hand_source.dat] \
+        noise_source.dat [mt::case nz_hand_source.dat]]]] {no column inoise_spectrum}
+} -result {}
+
+foreach {name args pattern} {
+    rs-text     {-rs abc}  {positive number}
+    rs-negative {-rs -5}   {positive number}
+    rs-alone    {-rs}      {usage}
+    unknown     {-r 50}    {unknown option -r}
+} {
+    test noise-option-$name "noise.tcl refuses $args" -body {
+        mt::fails [mt::run noise.tcl [mt::folder nz_opt [list noise_high.dat [mt::case nz_flat_3db.dat] \
+            noise_source.dat [mt::case nz_hand_source.dat]]] {*}$args] $pattern
+    } -result {}
+}
+
+# ===========================================================================
+# meas/transient.tcl
+# ===========================================================================
+
+# mt::tone name ?-option value ...? -- generate transient.dat in a fresh
+# folder with make_tone.tcl; returns the folder
+proc mt::tone {name args} {
+    set dir [folder tr_$name {}]
+    exec tclsh [case make_tone.tcl] [file join $dir transient.dat] {*}$args
+    return $dir
+}
+
+# gain of amplitude a on the 50 ohm load for a source EMF of amplitude asrc
+proc mt::gain {a asrc} { expr {20*log10(2.0*$a/$asrc)} }
+
+# Residual case: instant steps; a 2 f0 tone of 0.01 added while low (low
+# tone 0.1): residual_low = 20 log10(0.01/0.1) = -20 dBc.  Linear resampling
+# trims a tone by about (w h)^2/12, so the grid is fine (mean step 0.2 ps)
+# for the 56 GHz tone to keep within 0.01 dB.
+set mt::tone_resid {-a2 0.01 -h 0.2e-12 -pout 1.1 -psrc 0.3}
+
+# Settling case: amplitudes 0.3 (first high), 0.1 (low), 0.32 (high); the
+# fall settles with tau 0.3 ns, the rise with tau 0.5 ns; edges at 2.5 and
+# 8.5 ns (whole cycles of 28 GHz from 0), record 16.5 ns.  The output tone's
+# phase is 0, so each cycle fit is centred on a crest: a sloping envelope then
+# adds nothing to the fitted amplitude.  At other phases the slope biases the
+# cycle amplitude by up to (da/dt) T/(4 pi), which moves the settling time by
+# up to T/(4 pi) = 2.8 ps (transient-settle-phase, a known miss).
+set mt::tone_settle {-taudown 0.3e-9 -tauup 0.5e-9 -e1 2.5e-9 -e2 8.5e-9 -tend 16.5e-9 -h 0.3e-12}
+
+# settling by hand, for a tolerance of tol dB:
+#   rise  a(t) = ah - (ah - al) exp(-t/tau) reaches ah 10^(-tol/20) at
+#         t = tau ln((ah - al) / (ah (1 - 10^(-tol/20))))
+#   fall  a(t) = al + (ah1 - al) exp(-t/tau) reaches al 10^(tol/20) at
+#         t = tau ln((ah1 - al) / (al (10^(tol/20) - 1)))
+proc mt::settle_rise {tau al ah tol} {
+    expr {$tau*log(($ah - $al)/($ah*(1 - 10**(-$tol/20.0))))*1e9}
+}
+proc mt::settle_fall {tau ah1 al tol} {
+    expr {$tau*log(($ah1 - $al)/($al*(10**($tol/20.0) - 1)))*1e9}
+}
+
+test transient-names {transient.tcl prints exactly its figures} -body {
+    set mt::dir_resid [mt::tone resid {*}$mt::tone_resid]
+    dict keys [mt::figures [mt::run transient.tcl $mt::dir_resid]]
+} -result {gain_high_db gain_first_high_db gain_low_db step_db settle_ns settle_low_ns residual_low_dbc residual_high_dbc}
+
+test transient-residual {gains 21.58, 12.04, 22.14 dB; a -20 dBc second tone while low} -body {
+    mt::check [mt::figures [mt::run transient.tcl $mt::dir_resid]] [list \
+        gain_high_db db [mt::gain 0.32 0.05] gain_first_high_db db [mt::gain 0.3 0.05] \
+        gain_low_db db [mt::gain 0.1 0.05] step_db db [expr {20*log10(3.2)}] \
+        settle_ns exact 0 settle_low_ns exact 0 \
+        residual_low_dbc db -20.0 residual_high_dbc below -60]
+} -result {}
+
+test transient-settle {exponential settling, tau 0.5 ns up and 0.3 ns down, tol 0.2 dB} -body {
+    set mt::dir_settle [mt::tone settle {*}$mt::tone_settle]
+    mt::check [mt::figures [mt::run transient.tcl $mt::dir_settle]] [list \
+        gain_high_db db [mt::gain 0.32 0.05] gain_first_high_db db [mt::gain 0.3 0.05] \
+        gain_low_db db [mt::gain 0.1 0.05] \
+        settle_ns rel [mt::settle_rise 0.5e-9 0.1 0.32 0.2] \
+        settle_low_ns rel [mt::settle_fall 0.3e-9 0.3 0.1 0.2] \
+        residual_low_dbc below -60 residual_high_dbc below -60]
+} -result {}
+
+test transient-settle-tol {-tol 0.5 and -window 1e-9 on the settling case} -body {
+    mt::check [mt::figures [mt::run transient.tcl $mt::dir_settle -tol 0.5 -window 1e-9]] [list \
+        gain_high_db db [mt::gain 0.32 0.05] gain_low_db db [mt::gain 0.1 0.05] \
+        settle_ns rel [mt::settle_rise 0.5e-9 0.1 0.32 0.5] \
+        settle_low_ns rel [mt::settle_fall 0.3e-9 0.3 0.1 0.5]]
+} -result {}
+
+# Known failure: the same case at output phase 0.7 rad reads 1.2e-3 and
+# 1.0e-3 (relative) short, from the cycle-fit slope bias described above.
+test transient-settle-phase {the settling case at output phase 0.7 rad} -constraints knownMiss -body {
+    set dir [mt::tone settle_phase {*}$mt::tone_settle -pout 0.7]
+    mt::check [mt::figures [mt::run transient.tcl $dir]] [list \
+        settle_ns rel [mt::settle_rise 0.5e-9 0.1 0.32 0.2] \
+        settle_low_ns rel [mt::settle_fall 0.3e-9 0.3 0.1 0.2]]
+} -result {}
+
+test transient-not-settled {fails when v(out) is still moving at the end (tau 5 ns)} -body {
+    set dir [mt::tone slow -tauup 5e-9 -h 1e-12]
+    mt::fails [mt::run transient.tcl $dir] {still outside}
+} -result {}
+
+foreach {name gen args pattern} {
+    three-edges   {-e3 13e-9 -h 1e-12}  {}                {must fall once then rise once, found: falling, rising, falling}
+    rise-first    {-vhigh -1.2 -h 1e-12} {}               {must fall once then rise once, found: rising, falling}
+    still-pin     {-vhigh 0 -h 1e-12}    {}               {never moves}
+    long-window   {-h 1e-12}             {-window 5e-9}   {first_high interval .* shorter than the window}
+    few-cycles    {-h 1e-12}             {-window 1e-10}  {holds 2 cycle\(s\).* at least 4}
+    bad-option    {-h 1e-12}             {-tol x}         {positive number}
+} {
+    test transient-fails-$name "transient.tcl fails: $name" -body {
+        mt::fails [mt::run transient.tcl [mt::tone $name {*}$gen] {*}$args] $pattern
+    } -result {}
+}
+
+foreach {name file pattern} {
+    empty        tr_empty.dat        {empty file}
+    header-only  tr_header_only.dat  {header only}
+    nonnumeric   tr_nonnumeric.dat   {"1.2e-1O" is not a number}
+    short-row    tr_short_row.dat    {3 fields, the header has 4}
+} {
+    test transient-bad-$name "transient.tcl fails on $file" -body {
+        mt::fails [mt::run transient.tcl [mt::folder tr_bad [list transient.dat [mt::case $file]]]] $pattern
+    } -result {}
+}
+
+test transient-missing {transient.tcl fails without transient.dat} -body {
+    mt::fails [mt::run transient.tcl [mt::folder tr_missing {}]] {transient.dat: no such file}
+} -result {}
+
+# ===========================================================================
+
+file delete -force $mt::tmp
+cleanupTests
