@@ -4,7 +4,7 @@
 
 CONFIG  := signoff/ka_driver.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise power transient
+BENCHES := sparam noise power transient stability compression
 TCLSH   ?= tclsh
 
 .PHONY: all table test unit signoff pending clean
@@ -17,6 +17,9 @@ all: test
 table:
 	@for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+	@for bench in $(BENCHES); do \
+	    cat build/signoff/ka_driver.sim.$$bench/spec/table.md; \
 	done
 
 # -----------------------------------------------------------------------------

@@ -1,6 +1,6 @@
-=====================================
+================================
 ka_driver design review findings
-=====================================
+================================
 
 1. Findings on the plan
 =======================
@@ -57,15 +57,16 @@ the fault absent. Benches run at every corner unless the row says otherwise.
        one-unit switch gives about 0.9 dB sigma on the step.
      - medium
      - Fixed and switched reference units are separate instances.
-     - spec rows gain_high_mismatch and range_step_mismatch (not yet met,
-       see the pending list).
+     - spec rows gain_high_mismatch and range_step_mismatch over 30
+       samples at tt (sparam bench).
    * - R7
      - A stage-3 load line drawn at 27 C drove the collector past the
        model's vce_max of 1.6 V at 1.26 V.
      - medium
      - Stage 3 at 12 mA in two devices, load set at -40 C and 1.26 V.
-     - Not built yet: the stage-3 compression bench comes with the envelope
-       model.
+     - compression bench (whole chain, every corner) for the compression
+       point; the per-stage bench with the peak collector voltage comes with
+       the envelope model and is not built yet.
    * - R8
      - All base currents leaving one reference gave a 7.7 % error.
      - medium
@@ -78,3 +79,54 @@ the fault absent. Benches run at every corner unless the row says otherwise.
      - Budget corrected; the noise bench prints its source resistor's density
        against 4kT0R.
      - noise.nf28_high_db and noise.source_check.
+
+2. Findings on the second reading
+=================================
+
+A second reading of the plan and the specification found three more cases,
+again by hand and without simulation. Each was then run on the first circuit
+at the corner that shows it. The table below gives the outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Stage 1 at 3 mA cannot carry -15 dBm in the low range at -40 C, where
+       PTAT leaves it 2.3 mA, and compression was first to be simulated after
+       layout.
+     - high
+     - Stage 1 runs at 5 mA on Nx = 4 with a 73 pH emitter inductance, and a
+       transistor compression bench runs from the first circuit on. The low
+       range now compresses at -8.9 to -10.3 dBm at three corners, but at
+       -20.4 dBm at slow_hot, where Q2 at 1 mA limits; the high range
+       compresses at -23.6 to -28.6 dBm, limited by the swing at the
+       collector of Q2. Both stay open on the pending list.
+     - compression.ip1db_low_dbm and ip1db_high_dbm (project rows
+       ip1db_low_transistors and ip1db_high_transistors)
+   * - S2
+     - No supply impedance in the benches, so feedback through vcc showed in
+       no figure; 100 pH of wiring is 18 ohm at 28 GHz.
+     - high
+     - Every bench feeds vcc through 100 pH and 0.2 ohm, the pin table
+       states that as the greatest supply impedance, and the core bypass
+       (3 pF with a damped 3 pF branch) is sized against it. Without the
+       bypass, k falls to 0.78 at tt and 0.66 at fast_cold.
+     - sparam.k_min_high; the planted fault that deletes the bypass must
+       fail spec:k_high.
+   * - S3
+     - An oscillation of one stage on its own resonators passes every row,
+       because stage stability was only printed and the transient measured
+       the gain after returning to the high range.
+     - medium
+     - A project row counts, at every interstage node in both ranges, the
+       natural frequencies in the right half plane seen in the node's
+       driving-point impedance; a second row bounds the non-harmonic
+       content of the output in the low interval of the round trip.
+     - stability.unstable_nodes (row interstage_stability) and
+       transient.spur_low_dbc (row low_range_spurs)

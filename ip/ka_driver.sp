@@ -32,11 +32,11 @@ xte3    e3    gnd    terminal_5ph
 * -----------------------------------------------------------------------------
 * Networks
 * -----------------------------------------------------------------------------
-xle1    e1d   gnd         inductor_q15 l=75p
-xin     b1x   cbp         input_match  lin=430p
-xis1    c1x   m1   vcc gnd interstage  lc=245p z0=64  deg=30 lb=600p
-xis2    c2x   m2   vcc gnd interstage  lc=330p z0=108 deg=20 lb=100p
-xout    c3x   vcc         output_match lco=475p
+xle1    e1d   gnd         inductor_q15 l=73p
+xin     b1x   cbp         input_match  lin=420p
+xis1    c1x   m1   vcc gnd interstage  lc=255p z0=87  deg=39 lb=600p
+xis2    c2x   m2   vcc gnd interstage  lc=365p z0=118 deg=21 lb=105p
+xout    c3x   vcc         output_match lco=460p
 
 * -----------------------------------------------------------------------------
 * Wire loads, estimates until the core is drawn and extracted

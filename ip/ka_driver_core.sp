@@ -13,17 +13,17 @@
 * Stage 1
 * -----------------------------------------------------------------------------
 xq1     c1     b1     e1     gnd  npn13G2 Nx=4                 $ 5 mA at 1.25 mA/Nx, near the noise optimum, headroom for -15 dBm
-xcin    rfin   b1x    cap_cmim w=8.31e-6  l=8.31e-6            $ 105 fF, series arm of the input L-match
+xcin    rfin   b1x    cap_cmim w=8.11e-6  l=8.11e-6            $ 100 fF, series arm of the input L-match
 xcbp    cbp    gnd    cap_cmim w=36.46e-6 l=36.46e-6           $ 2 pF, returns Lin to ground, 2.8 ohm at 28 GHz
-xrf1    c1     f1     gnd    rppd w=1e-6 l=3.62e-6             $ 1 kohm, light feedback; the noise figure allows no more
+xrf1    c1     f1     gnd    rppd w=1e-6 l=3.53e-6             $ 975 ohm, light feedback; the noise figure allows no more
 xcf1    f1     b1     cap_cmim w=11.49e-6 l=11.49e-6           $ 200 fF, DC block of the feedback
 
 * -----------------------------------------------------------------------------
 * Stage 2
 * -----------------------------------------------------------------------------
 xq2     c2     b2     e2     gnd  npn13G2 Nx=4                 $ 5 mA high range, 1.25 mA low; carries most of the step
-xc12    m1     b2x    cap_cmim w=19.95e-6 l=19.95e-6           $ 600 fF, series MIM in front of the base of Q2
-xrf2    c2     f2     gnd    rppd w=2e-6 l=1.48e-6             $ 226 ohm, holds the gain over corners and sets k
+xc12    m1     b2x    cap_cmim w=12.86e-6 l=12.86e-6           $ 250 fF, raises the base resistance of Q2 toward R_opt
+xrf2    c2     f2     gnd    rppd w=2e-6 l=1.58e-6             $ 239 ohm, holds the gain over corners and sets k
 xcf2    f2     b2     cap_cmim w=11.49e-6 l=11.49e-6           $ 200 fF, DC block of the feedback
 
 * -----------------------------------------------------------------------------
@@ -31,10 +31,10 @@ xcf2    f2     b2     cap_cmim w=11.49e-6 l=11.49e-6           $ 200 fF, DC bloc
 * -----------------------------------------------------------------------------
 xq3a    c3     b3     e3     gnd  npn13G2 Nx=6                 $ half of 12 mA at 1 mA/Nx, load line set at -40 C
 xq3b    c3     b3     e3     gnd  npn13G2 Nx=6                 $ second half, a separate instance for the layout
-xc23    m2     b3x    cap_cmim w=11.44e-6 l=11.44e-6           $ 198 fF, series MIM in front of the base of Q3
-xrf3    c3     f3     gnd    rppd w=2e-6 l=1.66e-6             $ 250 ohm, holds the gain and the output match
+xc23    m2     b3x    cap_cmim w=12.11e-6 l=12.11e-6           $ 222 fF, raises the base resistance of Q3 toward R_opt
+xrf3    c3     f3     gnd    rppd w=2e-6 l=1.01e-6             $ 165 ohm, holds the gain and the output match
 xcf3    f3     b3     cap_cmim w=11.49e-6 l=11.49e-6           $ 200 fF, DC block of the feedback
-xcout   c3x    rfout  cap_cmim w=19.78e-6 l=19.78e-6           $ 590 fF, series arm of the output match
+xcout   c3x    rfout  cap_cmim w=20.6e-6  l=20.6e-6             $ 640 fF, series arm of the output match
 
 * -----------------------------------------------------------------------------
 * Supply bypass

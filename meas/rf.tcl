@@ -1,29 +1,22 @@
-# meas/rf.tcl -- shared procedures for the ka_driver measurement scripts
-#
-# Sourced by meas/sparam.tcl, meas/noise.tcl and meas/transient.tcl.  Every
-# procedure raises a Tcl error with a one-line message when its input cannot
-# give the figure asked for; rf::run turns that error into a message on stderr
-# and a non-zero exit, so no script ever prints a figure it could not compute.
-#
-# Numbers are plain Tcl doubles; a complex number is a two-element list
-# {re im}.  Frequencies and times are in the units of the data (Hz, s).
+# =============================================================================
+# rf.tcl   Shared procedures of the measurement scripts
+# =============================================================================
 
 namespace eval rf {
-    variable k_boltzmann 1.380649e-23   ;# J/K (SI, exact)
-    variable T0          290.0          ;# K, noise-figure reference temperature
-    variable reltol      1e-6           ;# relative tolerance on band edges
-    variable figures     {}             ;# name value name value ... to print
+    variable k_boltzmann 1.380649e-23   ;# J/K
+    variable T0          290.0          ;# K
+    variable reltol      1e-6           ;# band edges
+    variable figures     {}             ;# name value ...
 }
 
-# ---------------------------------------------------------------------------
+# =============================================================================
 # Errors, figures and the main wrapper
-# ---------------------------------------------------------------------------
+# =============================================================================
 
 proc rf::fail {args} {
     return -code error -errorcode {RF MEAS} [join $args " "]
 }
 
-# rf::figure name value -- keep a figure to print once everything is computed
 proc rf::figure {name value} {
     variable figures
     if {![string is double -strict $value] || $value != $value
@@ -40,8 +33,8 @@ proc rf::print_figures {} {
     }
 }
 
-# rf::run tag body -- evaluate body at global level; then print the figures,
-# or on any error print "tag: message" on one line to stderr and exit 1.
+# Figures are held back until the whole body has run, so a script that fails
+# part way prints nothing on stdout and one line on stderr.
 proc rf::run {tag body} {
     if {[catch {uplevel #0 $body} msg]} {
         regsub -all {\s*\n\s*} $msg " " msg
@@ -52,8 +45,6 @@ proc rf::run {tag body} {
     exit 0
 }
 
-# rf::options argv defaults -- parse "-name value" pairs into a dict; every
-# value must be a positive number and every name one of the defaults' keys.
 proc rf::options {argv defaults} {
     set opts $defaults
     if {[llength $argv] % 2} {
@@ -72,7 +63,6 @@ proc rf::options {argv defaults} {
     return $opts
 }
 
-# rf::datafile name -- $SIGNOFF_DIR/name
 proc rf::datafile {name} {
     global env
     if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
@@ -81,13 +71,12 @@ proc rf::datafile {name} {
     return [file join $env(SIGNOFF_DIR) $name]
 }
 
-# ---------------------------------------------------------------------------
-# Reading an ngspice wrdata table
-# ---------------------------------------------------------------------------
-# Header: vector names; a complex vector's name appears twice (real part,
-# then imaginary part).  Then one row per point, every field a number.
-# Result: a dict with keys path, names (header fields), cols (one list of
-# doubles per header field) and rows (number of data rows).
+# =============================================================================
+# ngspice wrdata tables
+# =============================================================================
+# A complex vector's name appears twice in the header, real part first. The
+# table is a dict with keys path, names, cols (one list a header field) and
+# rows.
 
 proc rf::read_table {path} {
     if {![file isfile $path]} {
@@ -112,9 +101,10 @@ proc rf::read_table {path} {
         }
     }
     set ncol [llength $names]
-    # Each row is read with scan, one %g a field, and must be used up by them
-    # (%n counts the characters read); letters other than e are refused first,
-    # so inf, nan and hexadecimal never pass as numbers.
+
+    # Letters other than e are refused before scan, because scan would take
+    # inf, nan and hexadecimal as numbers. The %n count must reach the end of
+    # the line, so a trailing field that scan cannot read is caught too.
     set format "[string repeat {%g } $ncol]%n"
     set rows {}
     set lineno 1
@@ -131,6 +121,8 @@ proc rf::read_table {path} {
     if {[llength $rows] == 0} {
         fail "$path: header only, no data rows"
     }
+
+    # rows to columns
     set cols {}
     for {set i 0} {$i < $ncol} {incr i} {
         lappend cols [lmap row $rows {lindex $row $i}]
@@ -144,7 +136,6 @@ proc rf::read_table {path} {
     return [dict create path $path names $names cols $cols rows $rows]
 }
 
-# rf::bad_row -- fail with the reason a row could not be read
 proc rf::bad_row {path lineno line ncol} {
     set fields [regexp -all -inline {\S+} $line]
     set number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
@@ -156,12 +147,10 @@ proc rf::bad_row {path lineno line ncol} {
     fail "$path line $lineno: [llength $fields] fields, the header has $ncol"
 }
 
-# Column positions of a header name, in order.
 proc rf::positions {tbl name} {
     return [lsearch -all -exact [dict get $tbl names] $name]
 }
 
-# rf::column tbl name -- a real vector (its name appears exactly once)
 proc rf::column {tbl name} {
     set at [positions $tbl $name]
     switch [llength $at] {
@@ -173,8 +162,7 @@ proc rf::column {tbl name} {
     }
 }
 
-# rf::ccolumn tbl name -- a complex vector as a list of {re im}; its name
-# appears exactly twice, real part first.
+# complex column as a list of {re im}
 proc rf::ccolumn {tbl name} {
     set at [positions $tbl $name]
     if {[llength $at] == 0} {
@@ -191,14 +179,12 @@ proc rf::ccolumn {tbl name} {
     return $z
 }
 
-# rf::require_rows xs n what -- at least n points
 proc rf::require_rows {xs n what} {
     if {[llength $xs] < $n} {
         fail "$what: [llength $xs] point(s), at least $n needed"
     }
 }
 
-# rf::require_increasing xs what -- the scale rises strictly
 proc rf::require_increasing {xs what} {
     set prev -Inf
     set i 0
@@ -211,9 +197,9 @@ proc rf::require_increasing {xs what} {
     }
 }
 
-# rf::drop_repeats xs args -- xs must not fall; where a point repeats the
-# time of the one before (a step shorter than the printed digits resolve),
-# drop it.  Returns {xs ys...} for xs and each list in args.
+# ngspice can take steps shorter than the printed digits resolve, which leaves
+# two rows with the same time. The later row is dropped from xs and from every
+# list in args, and the result is {xs ys ...}.
 proc rf::drop_repeats {xs args} {
     set keep {}
     set prev -Inf
@@ -233,9 +219,9 @@ proc rf::drop_repeats {xs args} {
     return $out
 }
 
-# ---------------------------------------------------------------------------
+# =============================================================================
 # Complex arithmetic on {re im}
-# ---------------------------------------------------------------------------
+# =============================================================================
 
 proc rf::cadd {a b} {
     lassign $a ar ai; lassign $b br bi
@@ -249,16 +235,15 @@ proc rf::cmul {a b} {
     lassign $a ar ai; lassign $b br bi
     list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
 }
-# |z|^2 and |z|
 proc rf::cabs2 {z} { lassign $z re im; expr {$re*$re + $im*$im} }
 proc rf::cabs  {z} { lassign $z re im; expr {hypot($re, $im)} }
 
-# ---------------------------------------------------------------------------
+# =============================================================================
 # Decibels
-# ---------------------------------------------------------------------------
-# An exact zero (an ideal match in a simulated network) has no finite level;
-# it is reported at the floor of -400 dB (a ratio of 1e-20), far below any
-# limit, rather than as -inf, which the "name = number" format cannot carry.
+# =============================================================================
+# An exact zero, such as the match of an ideal simulated network, is reported
+# at -400 dB (a ratio of 1e-20) instead of -inf, which a figure line cannot
+# carry. The floor is far below every limit.
 
 proc rf::db20 {magnitude} {
     expr {20.0*log10(max(abs($magnitude), 1e-20))}
@@ -268,19 +253,17 @@ proc rf::db10 {power_ratio} {
     expr {10.0*log10(max($power_ratio, 1e-40))}
 }
 
-# ---------------------------------------------------------------------------
-# Linear interpolation and bands
-# ---------------------------------------------------------------------------
+# =============================================================================
+# Interpolation and bands
+# =============================================================================
 
-# rf::covers xs x -- x lies within the scale, with a relative tolerance
 proc rf::covers {xs x} {
     variable reltol
     set slack [expr {$reltol*abs($x)}]
     expr {$x >= [lindex $xs 0] - $slack && $x <= [lindex $xs end] + $slack}
 }
 
-# rf::bracket xs x -- index i with xs(i) <= x <= xs(i+1) (xs rising, x
-# inside); found by bisection.
+# index i with xs(i) <= x <= xs(i+1)
 proc rf::bracket {xs x} {
     set lo 0
     set hi [expr {[llength $xs] - 1}]
@@ -291,8 +274,6 @@ proc rf::bracket {xs x} {
     return $lo
 }
 
-# rf::interp xs ys x what -- y(x) on the straight line between the two
-# neighbouring points; x must lie within the scale (relative tolerance 1e-6).
 proc rf::interp {xs ys x what} {
     if {[llength $xs] < 2} {
         fail "$what: at least 2 points needed to interpolate"
@@ -308,9 +289,7 @@ proc rf::interp {xs ys x what} {
     expr {$y0 + ($y1 - $y0)*($x - $x0)/($x1 - $x0)}
 }
 
-# rf::band xs lo hi what -- indices of the points with lo <= x <= hi
-# (inclusive, relative tolerance 1e-6); the data must reach both edges and
-# at least 2 points must lie in the band.
+# indices of the points in the band, edges included
 proc rf::band {xs lo hi what} {
     variable reltol
     if {![covers $xs $lo] || ![covers $xs $hi]} {
@@ -330,8 +309,7 @@ proc rf::band {xs lo hi what} {
     return $idx
 }
 
-# rf::band_min xs ys idx -- {least y, x where it occurs} over the indices idx
-# (the first such x on a tie); rf::band_max likewise for the greatest y.
+# worst value and where it lies; the first on a tie
 proc rf::band_min {xs ys idx} {
     set best Inf; set at {}
     foreach i $idx {
@@ -349,15 +327,12 @@ proc rf::band_max {xs ys idx} {
     list $best $at
 }
 
-# ---------------------------------------------------------------------------
-# Two-port stability: Rollett k and |delta|
-# ---------------------------------------------------------------------------
-#   delta = S11 S22 - S12 S21
-#   k     = (1 - |S11|^2 - |S22|^2 + |delta|^2) / (2 |S12 S21|)
-# Where |S12 S21| = 0 (a unilateral point) k is unbounded: there it is taken
-# as +1e9 (or -1e9 when the numerator is negative), a large finite stand-in
-# for +-infinity.  So the least k over a band is the least finite k when there
-# is one, and 1e9 only when every point is unbounded.
+# =============================================================================
+# Rollett stability factor
+# =============================================================================
+# At a unilateral point (S12 S21 = 0) k is unbounded. It is taken as 1e9 with
+# the sign of the numerator, so the least k over a band is the least finite k
+# whenever there is one.
 
 namespace eval rf { variable k_unbounded 1e9 }
 
@@ -374,14 +349,12 @@ proc rf::rollett {s11 s21 s12 s22} {
     list $k [cabs $delta]
 }
 
-# ---------------------------------------------------------------------------
-# Contiguous 3 dB bandwidth
-# ---------------------------------------------------------------------------
-# rf::bw3db xs gdb xc what -- width of the contiguous region around xc where
-# gdb >= peak - 3, the peak being the greatest gdb over all the data.  Each
-# edge lies on the straight line (in dB) between the last point inside and
-# the first point outside.  0 when xc itself is below peak - 3; an error when
-# the region runs to either end of the data (its width would be truncated).
+# =============================================================================
+# 3 dB bandwidth
+# =============================================================================
+# The region around xc stays at or above 3 dB below the greatest gain of the
+# whole sweep, and its edges are interpolated in dB. A region that runs off
+# either end of the sweep is an error, because its width would be cut short.
 
 proc rf::bw3db {xs gdb xc what} {
     set peak [tcl::mathfunc::max {*}$gdb]
@@ -390,18 +363,21 @@ proc rf::bw3db {xs gdb xc what} {
         return 0.0
     }
     set n [llength $xs]
-    # i0 <= xc <= i1, neighbouring grid points (the same when xc is on it)
+
+    # grid points on either side of xc
     set i0 [bracket $xs $xc]
     set i1 [expr {[lindex $xs $i0] >= $xc ? $i0 : $i0 + 1}]
     if {$i1 >= $n} { set i1 [expr {$n - 1}] }
-    # walk down from i0 to the first point below the floor
+
+    # lower edge
     set j $i0
     while {$j >= 0 && [lindex $gdb $j] >= $floor} { incr j -1 }
     if {$j < 0} {
         fail "$what: the 3 dB region reaches the low end of the data"
     }
     set lower [edge $xs $gdb $j [expr {$j + 1}] $floor]
-    # walk up from i1 to the first point below the floor
+
+    # upper edge
     set j $i1
     while {$j < $n && [lindex $gdb $j] >= $floor} { incr j }
     if {$j >= $n} {
@@ -411,20 +387,16 @@ proc rf::bw3db {xs gdb xc what} {
     expr {$upper - $lower}
 }
 
-# x where the straight line from point out (below the level) to point in
-# (at or above it) meets the level.
 proc rf::edge {xs ys out in level} {
     set xo [lindex $xs $out]; set yo [lindex $ys $out]
     set xi [lindex $xs $in];  set yi [lindex $ys $in]
     expr {$xo + ($xi - $xo)*($level - $yo)/($yi - $yo)}
 }
 
-# ---------------------------------------------------------------------------
+# =============================================================================
 # Level crossings
-# ---------------------------------------------------------------------------
-# rf::crossings ts vs level -- list of {t dir}, dir "rising" or "falling",
-# for every pass of v through level (t by linear interpolation).  A sample
-# exactly at the level counts as below it.
+# =============================================================================
+# A sample exactly at the level counts as below it.
 
 proc rf::crossings {ts vs level} {
     set out {}
@@ -443,12 +415,11 @@ proc rf::crossings {ts vs level} {
     return $out
 }
 
-# ---------------------------------------------------------------------------
-# Single-tone amplitude fit
-# ---------------------------------------------------------------------------
+# =============================================================================
+# Tone fits
+# =============================================================================
 
-# rf::resample ts ys t0 dt n -- y at t0 + (i + 1/2) dt, i = 0 .. n-1, on the
-# straight lines between the samples (ts rising; the grid must lie inside).
+# y at t0 + (i + 1/2) dt, linear between samples
 proc rf::resample {ts ys t0 dt n} {
     set tfirst [expr {$t0 + 0.5*$dt}]
     set tlast  [expr {$t0 + ($n - 0.5)*$dt}]
@@ -468,8 +439,6 @@ proc rf::resample {ts ys t0 dt n} {
     return $out
 }
 
-# rf::solve3 M r -- x with M x = r, 3 by 3, Gaussian elimination with
-# partial pivoting (M a list of rows).
 proc rf::solve3 {M r} {
     for {set c 0} {$c < 3} {incr c} {
         set p $c
@@ -500,11 +469,8 @@ proc rf::solve3 {M r} {
     return $x
 }
 
-# rf::tone_fit ts ys f0 tstart ncycles ppc -- least-squares fit of
-#     y(t) = A cos(w t) + B sin(w t) + C,  w = 2 pi f0,
-# over ncycles whole cycles from tstart, after resampling y onto a uniform
-# grid of ppc points a cycle.  Returns a dict: A B C, amp = sqrt(A^2 + B^2),
-# and resid_rms, the rms of y - fit over that grid.
+# A cos(w t) + B sin(w t) + C over whole cycles, resampled at ppc points a
+# cycle. The dict holds A, B, C, amp and resid_rms.
 proc rf::tone_fit {ts ys f0 tstart ncycles {ppc 64}} {
     if {$ppc < 32} { fail "tone fit needs at least 32 points a cycle" }
     set n  [expr {$ncycles*$ppc}]
@@ -526,7 +492,8 @@ proc rf::tone_fit {ts ys f0 tstart ncycles {ppc 64}} {
         set yc [expr {$yc + $v*$c}]; set ys_ [expr {$ys_ + $v*$s}]
         set y1 [expr {$y1 + $v}]
     }
-    # normal equations for (A, B, C)
+
+    # normal equations
     lassign [solve3 [list [list $cc $cs $c1] [list $cs $ss $s1] [list $c1 $s1 $n]] \
                  [list $yc $ys_ $y1]] A B C
     set sum2 0.0
@@ -536,4 +503,121 @@ proc rf::tone_fit {ts ys f0 tstart ncycles {ppc 64}} {
     }
     dict create A $A B $B C $C amp [expr {hypot($A, $B)}] \
         resid_rms [expr {sqrt($sum2/$n)}]
+}
+
+proc rf::solve {M r} {
+    set n [llength $r]
+    for {set c 0} {$c < $n} {incr c} {
+        set p $c
+        for {set i [expr {$c + 1}]} {$i < $n} {incr i} {
+            if {abs([lindex $M $i $c]) > abs([lindex $M $p $c])} { set p $i }
+        }
+        if {[lindex $M $p $c] == 0.0} { fail "singular fit" }
+        if {$p != $c} {
+            set row [lindex $M $p]; lset M $p [lindex $M $c]; lset M $c $row
+            set v [lindex $r $p];   lset r $p [lindex $r $c];   lset r $c $v
+        }
+        for {set i [expr {$c + 1}]} {$i < $n} {incr i} {
+            set f [expr {[lindex $M $i $c]/[lindex $M $c $c]}]
+            for {set j $c} {$j < $n} {incr j} {
+                lset M $i $j [expr {[lindex $M $i $j] - $f*[lindex $M $c $j]}]
+            }
+            lset r $i [expr {[lindex $r $i] - $f*[lindex $r $c]}]
+        }
+    }
+    set x [lrepeat $n 0.0]
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set s [lindex $r $i]
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            set s [expr {$s - [lindex $M $i $j]*[lindex $x $j]}]
+        }
+        lset x $i [expr {$s/[lindex $M $i $i]}]
+    }
+    return $x
+}
+
+# DC and the first nharm harmonics of f0 fitted jointly over whole cycles.
+# The fit runs on the samples themselves, weighted by the trapezoidal rule,
+# because linear resampling of a 1 ps grid leaves an error near -50 dBc of a
+# strong tone that would hide a small spur. The dict holds dc, amp (the
+# amplitudes at f0 .. nharm f0) and resid_rms.
+proc rf::harmonic_fit {ts ys f0 tstart ncycles nharm} {
+    set tend [expr {$tstart + $ncycles/$f0}]
+    if {$tstart < [lindex $ts 0] || $tend > [lindex $ts end]} {
+        fail "harmonic fit [format %g $tstart] to [format %g $tend] s outside the data"
+    }
+
+    # samples in the window, its ends interpolated
+    set tw [list $tstart]
+    set yw [list [interp $ts $ys $tstart "harmonic fit"]]
+    set last [bracket $ts $tend]
+    for {set i [expr {[bracket $ts $tstart] + 1}]} {$i <= $last} {incr i} {
+        set t [lindex $ts $i]
+        if {$t > $tstart && $t < $tend} {
+            lappend tw $t
+            lappend yw [lindex $ys $i]
+        }
+    }
+    lappend tw $tend
+    lappend yw [interp $ts $ys $tend "harmonic fit"]
+
+    # steps and trapezoidal weights
+    set steps {}
+    foreach ta [lrange $tw 0 end-1] tb [lrange $tw 1 end] {
+        lappend steps [expr {$tb - $ta}]
+    }
+    set longest [tcl::mathfunc::max {*}$steps]
+    if {$longest >= 0.5/($nharm*$f0)} {
+        fail "time step [format %g $longest] s is too coarse for [format %g [expr {$nharm*$f0}]] Hz"
+    }
+    set span [expr {$tend - $tstart}]
+    set weights [list [expr {0.5*[lindex $steps 0]/$span}]]
+    foreach a [lrange $steps 0 end-1] b [lrange $steps 1 end] {
+        lappend weights [expr {0.5*($a + $b)/$span}]
+    }
+    lappend weights [expr {0.5*[lindex $steps end]/$span}]
+
+    # basis: 1, cos and sin of each harmonic
+    set w [expr {2.0*acos(-1.0)*$f0}]
+    set basis [list [lrepeat [llength $tw] 1.0]]
+    for {set k 1} {$k <= $nharm} {incr k} {
+        lappend basis [lmap t $tw {expr {cos($k*$w*($t - $tstart))}}]
+        lappend basis [lmap t $tw {expr {sin($k*$w*($t - $tstart))}}]
+    }
+
+    # normal equations
+    set m [llength $basis]
+    set G [lrepeat $m [lrepeat $m 0.0]]
+    set r {}
+    for {set a 0} {$a < $m} {incr a} {
+        set pa [lindex $basis $a]
+        for {set b $a} {$b < $m} {incr b} {
+            set s 0.0
+            foreach p $pa q [lindex $basis $b] weight $weights {
+                set s [expr {$s + $weight*$p*$q}]
+            }
+            lset G $a $b $s
+            lset G $b $a $s
+        }
+        set s 0.0
+        foreach p $pa y $yw weight $weights {
+            set s [expr {$s + $weight*$p*$y}]
+        }
+        lappend r $s
+    }
+    set x [solve $G $r]
+
+    # residual
+    set fit [lrepeat [llength $tw] 0.0]
+    foreach coef $x phi $basis {
+        set fit [lmap f $fit p $phi {expr {$f + $coef*$p}}]
+    }
+    set sum2 0.0
+    foreach y $yw f $fit weight $weights {
+        set sum2 [expr {$sum2 + $weight*($y - $f)**2}]
+    }
+
+    set amps {}
+    foreach {c s} [lrange $x 1 end] { lappend amps [expr {hypot($c, $s)}] }
+    dict create dc [lindex $x 0] amp $amps resid_rms [expr {sqrt($sum2)}]
 }

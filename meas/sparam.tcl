@@ -1,18 +1,6 @@
-# meas/sparam.tcl -- S-parameter figures of ka_driver, both ranges
-#
-# Post step of the S-parameter bench.  Reads $SIGNOFF_DIR/sparam_high.dat and
-# $SIGNOFF_DIR/sparam_low.dat (ngspice wrdata: frequency, S_1_1, S_2_1, S_1_2,
-# S_2_2, each S complex) and prints, one per line as "name = number":
-#
-#   gain_min_R_db, gain_min_R_ghz, gain_max_R_db   20 log10|S21| over 26.5-31.5 GHz
-#   gain28_R_db                                     at 28 GHz (linear in dB)
-#   step_db = gain28_high_db - gain28_low_db
-#   s11_max_R_db, s11_max_R_ghz, s22_max_R_db, s22_max_R_ghz   over 26.5-31.5 GHz
-#   k_min_R, k_min_R_ghz, delta_max_R, delta_max_R_ghz          over 1-60 GHz
-#   bw3db_high_ghz   contiguous 3 dB bandwidth of |S21| around 28 GHz
-#
-# for R in high, low.  Any missing or malformed input: a one-line message on
-# stderr and exit status 1, with nothing on stdout.
+# =============================================================================
+# sparam.tcl   S-parameter figures of both ranges
+# =============================================================================
 
 source [file join [file dirname [file normalize [info script]]] rf.tcl]
 
@@ -22,6 +10,10 @@ set f_centre  28.0e9
 set stab_lo    1.0e9
 set stab_hi   60.0e9
 set GHz        1e9
+
+# =============================================================================
+# One range
+# =============================================================================
 
 proc measure_range {range} {
     global band_lo band_hi f_centre stab_lo stab_hi GHz
@@ -35,7 +27,7 @@ proc measure_range {range} {
     rf::require_rows $f 2 $path
     rf::require_increasing $f "$path: frequency"
 
-    # levels in dB, Rollett k and |delta| at every point
+    # levels, k and |delta|
     set gain {}; set s11db {}; set s22db {}; set k {}; set delta {}
     foreach s11 $S11 s21 $S21 s12 $S12 s22 $S22 {
         lappend gain  [rf::db20 [rf::cabs $s21]]
@@ -46,6 +38,7 @@ proc measure_range {range} {
         lappend delta $dd
     }
 
+    # worst values
     set band [rf::band $f $band_lo $band_hi "$path: band"]
     set stab [rf::band $f $stab_lo $stab_hi "$path: stability range"]
 
@@ -57,6 +50,7 @@ proc measure_range {range} {
     lassign [rf::band_max $f $delta $stab] dmax dmax_f
     set g28 [rf::interp $f $gain $f_centre "$path: gain at 28 GHz"]
 
+    # figures
     rf::figure gain_min_${range}_db  $gmin
     rf::figure gain_min_${range}_ghz [expr {$gmin_f/$GHz}]
     rf::figure gain_max_${range}_db  $gmax
@@ -76,6 +70,10 @@ proc measure_range {range} {
     }
     return $g28
 }
+
+# =============================================================================
+# Measurement
+# =============================================================================
 
 rf::run sparam {
     set g28_high [measure_range high]

@@ -1,39 +1,13 @@
-# tests/meas.test -- tcltest suite for meas/sparam.tcl, meas/noise.tcl and
-# meas/transient.tcl
-#
-# Each script runs as a subprocess (exec tclsh meas/X.tcl) with SIGNOFF_DIR
-# pointing at a folder under a temporary directory, on data whose answers are
-# known by hand:
-#   - S-parameters of small R, L, C, lossy-line and controlled-source networks
-#     simulated with plain ngspice -b from tests/cases/sp_*.cir, compared with
-#     the networks' closed-form S-parameters computed here (own complex
-#     arithmetic, independent of meas/rf.tcl);
-#   - noise densities written by hand (tests/cases/nz_*.dat) and from ngspice
-#     .noise of resistive networks (tests/cases/nz_*.cir);
-#   - tones written at test time by tests/cases/make_tone.tcl on an uneven grid;
-#   - missing, empty, header-only and garbled inputs, which must make every
-#     script exit non-zero with one line on stderr and nothing on stdout.
-#
-# Tolerances: 0.01 dB on levels, 1e-3 relative on k, |delta|, frequencies,
-# bandwidths and settling times.
-#
-# Known failures (constraint knownMiss, off, so reported as skipped):
-#   noise-ngspice-temp  ngspice 45 gives a resistor with the instance parameter
-#       temp=16.85 the thermal noise of 317 K, not 290 K (it behaves as
-#       temp + 273.15 + tnom, tnom in C), so the matched 6 dB attenuator reads
-#       NF = 6.41 dB and source_check = 1.093 instead of 6.0206 dB and 1.
-#       The scripts are right; the simulator is not.  dtemp (noise-ngspice-dtemp)
-#       or .options temp give the right 290 K noise.
-#   transient-settle-phase  settle_ns and settle_low_ns at an output phase of
-#       0.7 rad are 1.2e-3 and 1.0e-3 (relative, about 4 ps) short of
-#       tau ln(dA0/dA_tol): a fit over one cycle of a tone whose amplitude
-#       slopes is biased by up to (da/dt) T/(4 pi), depending on the phase.
+# =============================================================================
+# meas.test   Hand-checked cases for the measurement scripts
+# =============================================================================
 
 package require tcltest 2.5
 namespace import ::tcltest::*
 configure {*}$argv
 
-# off unless asked for: tclsh tests/meas.test -constraints knownMiss
+# Known misses stay off unless asked for (-constraints knownMiss), and
+# tests/all.tcl runs them after the others.
 if {"knownMiss" ni [configure -constraints]} { testConstraint knownMiss 0 }
 testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
 
@@ -51,11 +25,11 @@ namespace eval ::mt {
     file mkdir $tmp
 }
 
-# ===========================================================================
+# =============================================================================
 # Running the scripts
-# ===========================================================================
+# =============================================================================
 
-# mt::folder name {target source ...} -- a fresh SIGNOFF_DIR holding copies
+# fresh SIGNOFF_DIR with copies
 proc mt::folder {name files} {
     variable tmp
     set dir [file join $tmp $name]
@@ -67,8 +41,7 @@ proc mt::folder {name files} {
     return $dir
 }
 
-# mt::run script dir ?arg ...? -- exec tclsh meas/script from the project
-# root with SIGNOFF_DIR = dir; returns a dict: code, out, err.
+# script run from the project root
 proc mt::run {script dir args} {
     variable root
     set outfile [file join $dir stdout.txt]
@@ -94,8 +67,7 @@ proc mt::run {script dir args} {
     dict create code $code out $out err $err
 }
 
-# mt::figures result -- the printed figures as a dict, after checking that
-# the script succeeded and that every line reads "name = number"
+# figures of a successful run
 proc mt::figures {result} {
     if {[dict get $result code] != 0} {
         error "exit [dict get $result code]: [dict get $result err]"
@@ -111,9 +83,9 @@ proc mt::figures {result} {
     return $figs
 }
 
-# mt::check figs expect -- expect is a list of {name kind want}; kind db:
-# within 0.01 (dB); rel: within 1e-3 relative; exact: equal; below: less.
-# Returns the mismatches, "" when every figure is as expected.
+# Each expected figure is a triple {name kind want}. A db figure must lie
+# within 0.01 dB, a rel figure within 1e-3 relative. The result lists the
+# mismatches and is empty when every figure is as expected.
 proc mt::check {figs expect} {
     set bad {}
     foreach {name kind want} $expect {
@@ -136,8 +108,7 @@ proc mt::check {figs expect} {
     return [join $bad "; "]
 }
 
-# mt::fails result pattern -- "" when the script exited non-zero with one
-# line on stderr matching pattern (a regexp) and nothing on stdout
+# failed run with one line on stderr
 proc mt::fails {result pattern} {
     set bad {}
     if {[dict get $result code] == 0} { lappend bad "exit status 0" }
@@ -151,8 +122,7 @@ proc mt::fails {result pattern} {
     return [join $bad "; "]
 }
 
-# mt::spice deck -- run tests/cases/deck.cir with ngspice -b (once) and
-# return the table it wrote (deck.dat)
+# table of a deck, simulated once
 proc mt::spice {deck} {
     variable spiced
     variable cases
@@ -176,9 +146,9 @@ proc mt::case {name} {
     file join $cases $name
 }
 
-# ===========================================================================
-# Complex arithmetic for the expected values ({re im})
-# ===========================================================================
+# =============================================================================
+# Expected S-parameters
+# =============================================================================
 
 namespace eval mt::cx {
     proc c {re {im 0.0}} { list [expr {double($re)}] [expr {double($im)}] }
@@ -206,7 +176,7 @@ namespace eval mt::cx {
 
 namespace eval mt { namespace path ::mt::cx }
 
-# S-parameters {S11 S21 S12 S22} from a chain (ABCD) matrix, reference Z0
+# S from a chain matrix
 proc mt::abcd2s {A B C D} {
     variable Z0
     set den [add [add $A [scale [expr {1/$Z0}] $B]] [add [scale $Z0 $C] $D]]
@@ -217,7 +187,7 @@ proc mt::abcd2s {A B C D} {
     list $s11 $s21 $s12 $s22
 }
 
-# S-parameters from admittance parameters (siemens), reference Z0
+# S from Y parameters
 proc mt::y2s {Y11 Y12 Y21 Y22} {
     variable Z0
     foreach n {11 12 21 22} { set y$n [scale $Z0 [set Y$n]] }
@@ -231,7 +201,7 @@ proc mt::y2s {Y11 Y12 Y21 Y22} {
     list $s11 $s21 $s12 $s22
 }
 
-# The networks of tests/cases/sp_*.cir, by name, at frequency f (Hz)
+# networks of tests/cases/sp_*.cir
 proc mt::network {name f} {
     set w [expr {2.0*acos(-1.0)*$f}]
     switch $name {
@@ -246,8 +216,7 @@ proc mt::network {name f} {
                         [c [expr {-1/50.0}]] [c [expr {1/200.0 + 1/50.0}]]]
         }
         sp_line {
-            # R L C per metre, length 0.1 m: gamma = sqrt((R + jwL) jwC),
-            # Zc = sqrt((R + jwL)/(jwC))
+            # line of 0.1 m
             set zs [c 100.0 [expr {$w*250e-9}]]
             set yp [c 0 [expr {$w*100e-12}]]
             set gl [scale 0.1 [sqrt [mul $zs $yp]]]
@@ -267,13 +236,13 @@ proc mt::network {name f} {
         }
         default { error "no network $name" }
     }
-    # a series impedance Z between the ports
+    # series element
     abcd2s [c 1] $Z [c 0] [c 1]
 }
 
 proc mt::db20 {x} { expr {20.0*log10($x)} }
 
-# Frequencies of a deck's sweep: sp lin n 1g 60g
+# sweep of a deck
 proc mt::grid {name} {
     set n [expr {$name eq "sp_series_l_coarse" ? 40 : 237}]
     set f {}
@@ -283,12 +252,12 @@ proc mt::grid {name} {
     return $f
 }
 
-# Where the worst values lie, known by reasoning about each network (GHz);
-# flat networks have none.  Series L: |X| and so |S11| grow and |S21| falls
-# with f: worst at the top of the band.  Series C: the reverse.  bp_a
-# resonates at 27.96 GHz and |X| is larger at 31.5 than at 26.5 GHz; bp_b
-# resonates at 30.97 GHz and |X| is larger at 26.5.  The gain blocks' input
-# R-C branch loads the input more as f rises: least k at 1 GHz.
+# Worst frequencies (GHz) follow from each network. A series L is worst at
+# the top of the band and a series C at the bottom. The band-pass bp_a
+# resonates at 27.96 GHz and is worst at 31.5 GHz, while bp_b resonates at
+# 30.97 GHz and is worst at 26.5 GHz. The input R-C branch of the gain blocks
+# loads the input more as the frequency rises, so their least k is at 1 GHz.
+# Flat networks have no worst frequency.
 array set mt::worst {
     sp_series_l        {gain_min 31.5 s11_max 31.5 s22_max 31.5}
     sp_series_l_coarse {gain_min 31.256410256 s11_max 31.256410256}
@@ -302,7 +271,7 @@ array set mt::worst {
     sp_gain_unilateral {}
 }
 
-# mt::expect_range net range -- expected figures of network net as range
+# expected figures of one range
 proc mt::expect_range {net range} {
     variable worst
     set f [grid $net]
@@ -335,10 +304,9 @@ proc mt::expect_range {net range} {
     return $e
 }
 
-# the elements of list at the indices idx
 proc mt::pick {list idx} { lmap i $idx {lindex $list $i} }
 
-# 20 log10|S21| at f, linear in dB between the sweep's neighbouring points
+# gain interpolated in dB
 proc mt::gain_at {net f} {
     set grid [grid $net]
     set i 0
@@ -350,9 +318,7 @@ proc mt::gain_at {net f} {
     expr {$g0 + ($g1 - $g0)*($f - $f0)/($f1 - $f0)}
 }
 
-# Exact 3 dB bandwidth (GHz) of a series L-C band-pass: the edges where
-# 20 log10|S21| = (greatest over the sweep) - 3, found by bisection on the
-# closed form on each side of the resonance.
+# 3 dB bandwidth by bisection
 proc mt::bw3db_bp {net L C} {
     set peak -Inf
     foreach f [grid $net] {
@@ -373,18 +339,18 @@ proc mt::bw3db_bp {net L C} {
     expr {([lindex $edges 1] - [lindex $edges 0])/1e9}
 }
 
-# ===========================================================================
+# =============================================================================
 # meas/sparam.tcl
-# ===========================================================================
+# =============================================================================
 
-# mt::sparam_case high low -- run sparam.tcl on two simulated networks
+# two simulated networks
 proc mt::sparam_case {high low} {
     set dir [folder sp_${high}_$low [list \
         sparam_high.dat [spice $high] sparam_low.dat [spice $low]]]
     figures [run sparam.tcl $dir]
 }
 
-# expected figures of a case: both ranges, the step, and the bandwidth
+# expected figures of a pair
 proc mt::sparam_expect {high low bw} {
     set e [concat [expect_range $high high] [expect_range $low low]]
     lappend e step_db db [expr {[gain_at $high 28e9] - [gain_at $low 28e9]}]
@@ -417,10 +383,11 @@ test sparam-swap-step {the step of the swapped pair is the negative, and non-zer
 } -result {1 1 31.5 26.5}
 
 test sparam-hand-values {hand values: series C 30 fF at 26.5 GHz, series L-C 27 fF 3 dB width 100/(2 pi L)} -constraints ngspice -body {
-    # |S21|^2 = 1/(1 + (X/(2 Z0))^2), X = 1/(2 pi 26.5e9 30e-15) = 200.19 ohm;
-    # the band-pass is 3 dB (not 3.0103 dB) down where X = +-100 sqrt(10^0.3 - 1)
-    # ohm, and X = w L - 1/(w C) makes that width 100 sqrt(10^0.3 - 1)/(2 pi L)
-    # = 13.2317 GHz (the sweep's peak, at 28 GHz, is 0.0002 dB below 0 dB)
+    # For a series X, |S21|^2 = 1/(1 + (X/(2 Z0))^2), and the 30 fF gives
+    # X = 200.19 ohm at 26.5 GHz. The band-pass is 3 dB (not 3.0103 dB) down
+    # where X = +-100 sqrt(10^0.3 - 1) ohm, which X = w L - 1/(w C) turns into
+    # a width of 100 sqrt(10^0.3 - 1)/(2 pi L) = 13.2317 GHz. The peak of the
+    # sweep, at 28 GHz, is 0.0002 dB below 0 dB.
     set X [expr {1.0/(2*acos(-1)*26.5e9*30e-15)}]
     mt::check [mt::sparam_case sp_bp_a sp_series_c] [list \
         gain_min_low_db db [expr {-10*log10(1 + ($X/100.0)**2)}] \
@@ -451,9 +418,9 @@ test sparam-gain-k-gt1-lt1 {gain blocks swapped: high with k > 1, low with k < 1
 } -result {{} 1 1}
 
 test sparam-pi {low: unmatched resistive pi (S11 = -0.2, S22 = +0.4, S21 = 0.4)} -constraints ngspice -body {
-    # by hand: Y = [0.03 -0.02; -0.02 0.025] S; y = 50 Y; delta_y = 2.5*2.25 - 1
-    # = 4.625; S11 = (-0.5*2.25 + 1)/4.625, S22 = (2.5*(-0.25) + 1)/4.625,
-    # S21 = S12 = 2/4.625
+    # By hand, Y = [0.03 -0.02; -0.02 0.025] S and y = 50 Y give the
+    # determinant D = 2.5 * 2.25 - 1 = 4.625 of 1 + y. Then S11 =
+    # (-0.5 * 2.25 + 1)/D, S22 = (2.5 * -0.25 + 1)/D and S21 = S12 = 2/D.
     set D 4.625
     set s11 [expr {(-0.5*2.25 + 1)/$D}]; set s22 [expr {(2.5*-0.25 + 1)/$D}]
     set s21 [expr {2/$D}]
@@ -498,7 +465,7 @@ test sparam-line-high-fails {the lossy line as high range: 3 dB region reaches t
     mt::fails [mt::run sparam.tcl $dir] {3 dB region reaches}
 } -result {}
 
-# bad inputs: each file in the high and in the low place
+# bad inputs in either place
 foreach {name file pattern} {
     empty        sp_empty.dat        {empty file}
     header-only  sp_header_only.dat  {header only}
@@ -533,11 +500,11 @@ test sparam-no-signoff-dir {sparam.tcl fails when SIGNOFF_DIR is unset} -body {
     list $code [string match "*SIGNOFF_DIR is not set*" $msg]
 } -result {1 1}
 
-# ===========================================================================
+# =============================================================================
 # meas/noise.tcl
-# ===========================================================================
+# =============================================================================
 
-# squared EMF noise density of the 50 ohm source at 290 K
+# source noise at 290 K
 set mt::e2 [expr {4*$mt::kB*$mt::T0*50.0}]
 
 proc mt::noise_case {name high source args} {
@@ -557,10 +524,10 @@ test noise-flat-3db {inoise = sqrt(2) sqrt(4 k 290 50): NF = 3.0103 dB} -body {
 } -result {}
 
 test noise-hand {F = 2.0 at 27 GHz, 2.5 at 29 GHz: the density is interpolated at 28 GHz} -body {
-    # the file holds inoise = sqrt(F) sqrt(4 k T0 50) with F = 1.2, 1.5, 2.2,
-    # 2.0, 2.5, 3.0, 5.0, 8.0 at 1, 20, 26.5, 27, 29, 31.5, 33, 60 GHz; in the
-    # band the least F is 2.0 (27 GHz) and the greatest 3.0 (31.5 GHz); at
-    # 28 GHz the density is the mean of those at 27 and 29 GHz
+    # The file holds inoise = sqrt(F) sqrt(4 k T0 50) with F = 1.2, 1.5,
+    # 2.2, 2.0, 2.5, 3.0, 5.0 and 8.0 at 1, 20, 26.5, 27, 29, 31.5, 33 and
+    # 60 GHz. In the band the least F is 2.0 (27 GHz) and the greatest 3.0
+    # (31.5 GHz), and the 28 GHz density is the mean of those at 27 and 29 GHz.
     mt::check [mt::noise_case hand [mt::case nz_hand_high.dat] [mt::case nz_hand_source.dat]] [list \
         nf28_high_db db [expr {20*log10((sqrt(2.0) + sqrt(2.5))/2)}] \
         nf_min_band_high_db db [expr {10*log10(2.0)}] \
@@ -585,7 +552,11 @@ test noise-ngspice-320k {source_check reads 320/290 for a source resistor at 320
         source_check rel [expr {320.0/290.0}]]
 } -result {}
 
-# Known failure: ngspice 45 gives temp=16.85 resistors 317 K noise (see top)
+# Known miss. ngspice 45 gives a resistor with the instance parameter
+# temp=16.85 the thermal noise of 317 K instead of 290 K (as if it were
+# temp + 273.15 + tnom), so the matched 6 dB attenuator reads NF = 6.41 dB
+# and source_check = 1.093. The script is right, and dtemp or .options temp
+# give the right noise (noise-ngspice-dtemp).
 test noise-ngspice-temp {ngspice .noise: every resistor at temp=16.85: NF = 6.0206 dB, source_check 1} -constraints {ngspice knownMiss} -body {
     mt::check [mt::noise_case temp [mt::spice nz_atten_temp] [mt::spice nz_source_temp]] {
         nf28_high_db db 6.0206 nf_min_band_high_db db 6.0206 nf_max_band_high_db db 6.0206
@@ -605,10 +576,11 @@ foreach {name file pattern} {
         mt::fails [mt::run noise.tcl [mt::folder nz_bad [list noise_high.dat [mt::case $file] \
             noise_source.dat [mt::case nz_hand_source.dat]]]] $pattern
     } -result {}
-    # the source file needs 28 GHz only, so a short sweep reaching 30 GHz is fine
+    # A short sweep reaching 30 GHz is enough for the source file, which is
+    # read at 28 GHz only.
     if {$name eq "short-sweep"} continue
     test noise-bad-$name-source "noise.tcl fails on $file as noise_source.dat" -body {
-        # the source file needs onoise_spectrum: rename the column
+        # column renamed to onoise_spectrum
         set dir [mt::folder nz_bad [list noise_high.dat [mt::case nz_flat_3db.dat]]]
         set chan [open [mt::case $file]]; set text [read $chan]; close $chan
         set chan [open [file join $dir noise_source.dat] w]
@@ -645,41 +617,34 @@ foreach {name args pattern} {
     } -result {}
 }
 
-# ===========================================================================
+# =============================================================================
 # meas/transient.tcl
-# ===========================================================================
+# =============================================================================
 
-# mt::tone name ?-option value ...? -- generate transient.dat in a fresh
-# folder with make_tone.tcl; returns the folder
+# generated transient.dat
 proc mt::tone {name args} {
     set dir [folder tr_$name {}]
     exec tclsh [case make_tone.tcl] [file join $dir transient.dat] {*}$args
     return $dir
 }
 
-# gain of amplitude a on the 50 ohm load for a source EMF of amplitude asrc
+# gain into the 50 ohm load
 proc mt::gain {a asrc} { expr {20*log10(2.0*$a/$asrc)} }
 
-# Residual case: instant steps; a 2 f0 tone of 0.01 added while low (low
-# tone 0.1): residual_low = 20 log10(0.01/0.1) = -20 dBc.  Linear resampling
-# trims a tone by about (w h)^2/12, so the grid is fine (mean step 0.2 ps)
-# for the 56 GHz tone to keep within 0.01 dB.
+# Residual case with instant steps. A 2 f0 tone of 0.01 is added while low,
+# where the tone is 0.1, so residual_low_dbc is -20 dBc. Linear resampling
+# trims a tone by about (w h)^2/12, and the mean step of 0.2 ps keeps the
+# 56 GHz tone within 0.01 dB.
 set mt::tone_resid {-a2 0.01 -h 0.2e-12 -pout 1.1 -psrc 0.3}
 
-# Settling case: amplitudes 0.3 (first high), 0.1 (low), 0.32 (high); the
-# fall settles with tau 0.3 ns, the rise with tau 0.5 ns; edges at 2.5 and
-# 8.5 ns (whole cycles of 28 GHz from 0), record 16.5 ns.  The output tone's
-# phase is 0, so each cycle fit is centred on a crest: a sloping envelope then
-# adds nothing to the fitted amplitude.  At other phases the slope biases the
-# cycle amplitude by up to (da/dt) T/(4 pi), which moves the settling time by
-# up to T/(4 pi) = 2.8 ps (transient-settle-phase, a known miss).
+# Settling case. The amplitudes are 0.3 (first high), 0.1 (low) and 0.32
+# (high), the fall settles with a time constant of 0.3 ns and the rise with
+# 0.5 ns. The edges at 2.5 and 8.5 ns fall on whole cycles of 28 GHz and the
+# record ends at 16.5 ns. The output phase is 0, which centres every cycle fit
+# on a crest, where a sloping envelope adds nothing to the fitted amplitude.
 set mt::tone_settle {-taudown 0.3e-9 -tauup 0.5e-9 -e1 2.5e-9 -e2 8.5e-9 -tend 16.5e-9 -h 0.3e-12}
 
-# settling by hand, for a tolerance of tol dB:
-#   rise  a(t) = ah - (ah - al) exp(-t/tau) reaches ah 10^(-tol/20) at
-#         t = tau ln((ah - al) / (ah (1 - 10^(-tol/20))))
-#   fall  a(t) = al + (ah1 - al) exp(-t/tau) reaches al 10^(tol/20) at
-#         t = tau ln((ah1 - al) / (al (10^(tol/20) - 1)))
+# settling by hand (ns)
 proc mt::settle_rise {tau al ah tol} {
     expr {$tau*log(($ah - $al)/($ah*(1 - 10**(-$tol/20.0))))*1e9}
 }
@@ -690,7 +655,7 @@ proc mt::settle_fall {tau ah1 al tol} {
 test transient-names {transient.tcl prints exactly its figures} -body {
     set mt::dir_resid [mt::tone resid {*}$mt::tone_resid]
     dict keys [mt::figures [mt::run transient.tcl $mt::dir_resid]]
-} -result {gain_high_db gain_first_high_db gain_low_db step_db settle_ns settle_low_ns residual_low_dbc residual_high_dbc}
+} -result {gain_high_db gain_first_high_db gain_low_db step_db settle_ns settle_low_ns residual_low_dbc residual_high_dbc hd2_low_dbc hd3_low_dbc spur_low_dbc hd2_high_dbc hd3_high_dbc spur_high_dbc}
 
 test transient-residual {gains 21.58, 12.04, 22.14 dB; a -20 dBc second tone while low} -body {
     mt::check [mt::figures [mt::run transient.tcl $mt::dir_resid]] [list \
@@ -717,14 +682,74 @@ test transient-settle-tol {-tol 0.5 and -window 1e-9 on the settling case} -body
         settle_low_ns rel [mt::settle_fall 0.3e-9 0.3 0.1 0.5]]
 } -result {}
 
-# Known failure: the same case at output phase 0.7 rad reads 1.2e-3 and
-# 1.0e-3 (relative) short, from the cycle-fit slope bias described above.
+# Known miss. At an output phase of 0.7 rad settle_ns and settle_low_ns read
+# 1.2e-3 and 1.0e-3 (relative, about 4 ps) short of the hand values. A one
+# cycle fit of a tone whose amplitude slopes is biased by up to
+# (da/dt) T/(4 pi), depending on the phase, which moves the settling time by
+# up to T/(4 pi) = 2.8 ps.
 test transient-settle-phase {the settling case at output phase 0.7 rad} -constraints knownMiss -body {
     set dir [mt::tone settle_phase {*}$mt::tone_settle -pout 0.7]
     mt::check [mt::figures [mt::run transient.tcl $dir]] [list \
         settle_ns rel [mt::settle_rise 0.5e-9 0.1 0.32 0.2] \
         settle_low_ns rel [mt::settle_fall 0.3e-9 0.3 0.1 0.2]]
 } -result {}
+
+# -----------------------------------------------------------------------------
+# Harmonics and spurs
+# -----------------------------------------------------------------------------
+# The harmonic amplitudes are given absolutely, against tones of 0.1 (low) and
+# 0.32 (final high), and the spur frequencies fit whole cycles into windows
+# of 1 and 2 ns. The second case moves the spur and the strong harmonics from
+# the low window to the high one.
+
+proc mt::dbc {a tone} { expr {20*log10($a/$tone)} }
+
+set mt::tone_harm_low  {-a2 0.045 -a3 0.012 -a4 0.004 -spurlow 0.001 -fspur 3e9
+                        -b2 0.016 -b3 0.0064 -b4 0.0032}
+set mt::tone_harm_high {-a2 0.01 -a3 0.002 -b2 0.1 -b3 0.03 -b4 0.01
+                        -spurhigh 0.0032 -fspur 41e9}
+set mt::strong         {-a2 0.045 -a3 0.012 -a4 0.004 -b2 0.1 -b3 0.03 -b4 0.01}
+
+proc mt::expect_harm_low {} {
+    list hd2_low_dbc db [dbc 0.045 0.1] hd3_low_dbc db [dbc 0.012 0.1] \
+        spur_low_dbc db -40.0 \
+        hd2_high_dbc db [dbc 0.016 0.32] hd3_high_dbc db [dbc 0.0064 0.32] \
+        spur_high_dbc below -60
+}
+
+test transient-harmonics-low {-7 dBc second harmonic and a -40 dBc spur at 3 GHz while low} -body {
+    set mt::dir_harm [mt::tone harm_low {*}$mt::tone_harm_low]
+    mt::check [mt::figures [mt::run transient.tcl $mt::dir_harm]] [concat [list \
+        gain_high_db db [mt::gain 0.32 0.05] gain_low_db db [mt::gain 0.1 0.05] \
+        settle_ns exact 0 settle_low_ns exact 0] [mt::expect_harm_low]]
+} -result {}
+
+test transient-harmonics-window {the same case in 1 ns windows} -body {
+    mt::check [mt::figures [mt::run transient.tcl $mt::dir_harm -window 1e-9]] [mt::expect_harm_low]
+} -result {}
+
+test transient-harmonics-high {-10 dBc second harmonic and a -40 dBc spur at 41 GHz in the final high range} -body {
+    set dir [mt::tone harm_high {*}$mt::tone_harm_high]
+    mt::check [mt::figures [mt::run transient.tcl $dir]] [list \
+        hd2_low_dbc db -20.0 hd3_low_dbc db [mt::dbc 0.002 0.1] spur_low_dbc below -60 \
+        hd2_high_dbc db [mt::dbc 0.1 0.32] hd3_high_dbc db [mt::dbc 0.03 0.32] \
+        spur_high_dbc db -40.0]
+} -result {}
+
+# The bench steps at most 1 ps. Strong harmonics on such grids must leave the
+# spur figures far below the -40 dBc that marks an oscillation.
+foreach {name grid} {
+    uniform  {-h 1e-12 -spread 0}
+    uneven   {-h 0.6667e-12}
+} {
+    test transient-harmonics-grid-$name "strong harmonics on a $name grid of at most 1 ps: no spur" -body {
+        set dir [mt::tone grid_$name {*}$mt::strong {*}$grid]
+        mt::check [mt::figures [mt::run transient.tcl $dir]] [list \
+            hd2_low_dbc db [mt::dbc 0.045 0.1] hd3_low_dbc db [mt::dbc 0.012 0.1] \
+            hd2_high_dbc db [mt::dbc 0.1 0.32] hd3_high_dbc db [mt::dbc 0.03 0.32] \
+            spur_low_dbc below -60 spur_high_dbc below -60]
+    } -result {}
+}
 
 test transient-not-settled {fails when v(out) is still moving at the end (tau 5 ns)} -body {
     set dir [mt::tone slow -tauup 5e-9 -h 1e-12]
@@ -738,6 +763,7 @@ foreach {name gen args pattern} {
     long-window   {-h 1e-12}             {-window 5e-9}   {first_high interval .* shorter than the window}
     few-cycles    {-h 1e-12}             {-window 1e-10}  {holds 2 cycle\(s\).* at least 4}
     bad-option    {-h 1e-12}             {-tol x}         {positive number}
+    coarse-grid   {-h 4e-12}             {}               {too coarse for 1.12e\+11 Hz}
 } {
     test transient-fails-$name "transient.tcl fails: $name" -body {
         mt::fails [mt::run transient.tcl [mt::tone $name {*}$gen] {*}$args] $pattern
@@ -759,7 +785,9 @@ test transient-missing {transient.tcl fails without transient.dat} -body {
     mt::fails [mt::run transient.tcl [mt::folder tr_missing {}]] {transient.dat: no such file}
 } -result {}
 
-# ===========================================================================
+# =============================================================================
+# Cleanup
+# =============================================================================
 
 file delete -force $mt::tmp
 cleanupTests

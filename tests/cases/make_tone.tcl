@@ -1,29 +1,23 @@
-# tests/cases/make_tone.tcl -- generates the tone cases for meas/transient.tcl
-#
-# Writes an ngspice-wrdata-like table (time, v(src), v(out), v(range)) on an
-# uneven time grid, the way a transient run leaves it:
-#
-#   v(src)   = asrc cos(w t + psrc) + dcsrc,                  w = 2 pi f0
-#   v(out)   = a(t) cos(w t + pout) + dcout  [+ a2 cos(2 w t + p2) while low]
-#   v(range) = vhigh, ramping (over tr) to 0 centred on e1, back to vhigh
-#              centred on e2 [and down again centred on e3, when e3 > 0]
-#
-# with the output amplitude
-#   a(t) = ahigh1                                           t <= e1
-#        = alow  + (ahigh1 - alow) exp(-(t - e1)/taudown)    e1 < t <= e2
-#        = ahigh + (a(e2) - ahigh) exp(-(t - e2)/tauup)      t > e2
-# (a time constant of 0 is an instant step).  The step between samples is
-# h (0.5 + u), u uniform in [0, 1) from a generator seeded with seed; e1, e2
-# and tend are grid points.
-#
-# Usage: tclsh make_tone.tcl FILE ?-name value ...?   (names as in defaults)
+# =============================================================================
+# make_tone.tcl   Tone tables for the transient measurement tests
+# =============================================================================
+
+# -----------------------------------------------------------------------------
+# Options
+# -----------------------------------------------------------------------------
+# Harmonic amplitudes -a2 .. -a4 apply while low and -b2 .. -b4 after e2, with
+# phases -p2 .. -p4 and -q2 .. -q4. The spur at -fspur is added with amplitude
+# -spurlow while low and -spurhigh after e2.
 
 set defaults {
     -f0 28e9 -asrc 0.05 -psrc 0.3 -dcsrc 0.0
     -ahigh1 0.3 -alow 0.1 -ahigh 0.32 -pout 0.0 -dcout 0.01
-    -taudown 0.0 -tauup 0.0 -a2 0.0 -p2 0.7
+    -taudown 0.0 -tauup 0.0
+    -a2 0.0 -a3 0.0 -a4 0.0 -p2 0.7 -p3 1.9 -p4 2.6
+    -b2 0.0 -b3 0.0 -b4 0.0 -q2 0.4 -q3 2.2 -q4 1.3
+    -spurlow 0.0 -spurhigh 0.0 -fspur 3e9 -pspur 0.5
     -e1 4e-9 -e2 10e-9 -e3 0 -tend 16e-9 -tr 20e-12 -vhigh 1.2
-    -h 0.25e-12 -seed 1
+    -h 0.25e-12 -spread 1.0 -seed 1
 }
 if {[llength $argv] < 1 || [llength $argv] % 2 != 1} {
     puts stderr "usage: tclsh make_tone.tcl FILE ?-name value ...?"
@@ -41,7 +35,12 @@ foreach {name value} $opts { set [string range $name 1 end] $value }
 set file [lindex $argv 0]
 set w [expr {2.0*acos(-1.0)*$f0}]
 
-# amplitude at e2, where the rise starts
+# -----------------------------------------------------------------------------
+# Output envelope
+# -----------------------------------------------------------------------------
+# The amplitude steps from ahigh1 to alow at e1 and to ahigh at e2, each step
+# settling exponentially with its own time constant (0 is an instant step).
+
 set a_e2 [expr {$taudown > 0 ? $alow + ($ahigh1 - $alow)*exp(-($e2 - $e1)/$taudown) : $alow}]
 
 proc amplitude {t} {
@@ -54,6 +53,10 @@ proc amplitude {t} {
     if {$tauup > 0} { return [expr {$ahigh + ($a_e2 - $ahigh)*exp(-($t - $e2)/$tauup)}] }
     return $ahigh
 }
+
+# -----------------------------------------------------------------------------
+# Range pin
+# -----------------------------------------------------------------------------
 
 # 0 before the ramp centred on te, 1 after it
 proc ramp {t te} {
@@ -68,18 +71,46 @@ proc range_pin {t} {
     expr {$vhigh*$v}
 }
 
-# uneven grid with e1, e2 and tend on it
+# -----------------------------------------------------------------------------
+# Distortion and spur
+# -----------------------------------------------------------------------------
+
+proc extra {t} {
+    global w e1 e2 a2 a3 a4 p2 p3 p4 b2 b3 b4 q2 q3 q4 spurlow spurhigh fspur pspur
+    set spur [expr {cos(2.0*acos(-1.0)*$fspur*$t + $pspur)}]
+    if {$t > $e1 && $t <= $e2} {
+        return [expr {$a2*cos(2.0*$w*$t + $p2) + $a3*cos(3.0*$w*$t + $p3)
+                      + $a4*cos(4.0*$w*$t + $p4) + $spurlow*$spur}]
+    }
+    if {$t > $e2} {
+        return [expr {$b2*cos(2.0*$w*$t + $q2) + $b3*cos(3.0*$w*$t + $q3)
+                      + $b4*cos(4.0*$w*$t + $q4) + $spurhigh*$spur}]
+    }
+    return 0.0
+}
+
+# -----------------------------------------------------------------------------
+# Time grid
+# -----------------------------------------------------------------------------
+# Steps are h (1 - spread/2 + spread u) with u uniform in [0, 1), so the
+# default spread of 1 gives h (0.5 + u) and a spread of 0 a uniform grid. The
+# times e1, e2 and tend are always on the grid.
+
 expr {srand($seed)}
 set times {}
 set t 0.0
 foreach stop [list $e1 $e2 $tend] {
     while {$t < $stop - 0.25*$h} {
         lappend times $t
-        set t [expr {$t + $h*(0.5 + rand())}]
+        set t [expr {$t + $h*(1.0 - 0.5*$spread + $spread*rand())}]
     }
     set t $stop
 }
 lappend times $tend
+
+# -----------------------------------------------------------------------------
+# Table
+# -----------------------------------------------------------------------------
 
 proc field {x} { format %14.7e $x }
 
@@ -87,10 +118,7 @@ set chan [open $file w]
 puts $chan [format " %-14s %-14s %-14s %-14s" time v(src) v(out) v(range)]
 foreach t $times {
     set src [expr {$asrc*cos($w*$t + $psrc) + $dcsrc}]
-    set out [expr {[amplitude $t]*cos($w*$t + $pout) + $dcout}]
-    if {$t > $e1 && $t <= $e2} {
-        set out [expr {$out + $a2*cos(2.0*$w*$t + $p2)}]
-    }
+    set out [expr {[amplitude $t]*cos($w*$t + $pout) + $dcout + [extra $t]}]
     puts $chan " [field $t] [field $src] [field $out] [field [range_pin $t]] "
 }
 close $chan

@@ -1,0 +1,40 @@
+* ka_driver input 1 dB compression at 28 GHz, both ranges, from transistors
+* =============================================================================
+* compression.sp   Stepped-power 28 GHz transient of both ranges
+* =============================================================================
+* The available power of the tone rises from -40 dBm in 2 dB steps, each held
+* 1.5 ns (exactly 42 cycles, so every step falls on a zero crossing). The
+* measurement fits the last 0.5 ns of each step.
+.include ip/ka_driver.sp
+.include benches/fixture.sp
+
+.param fzero  = 28e9
+.param dwell  = 1.5n
+.param vstart = {sqrt(8*50*1e-7)}
+
+Bsource   src      0        V = {vstart}*pow(10, 0.1*floor(time/{dwell}))*sin(2*3.141592654*{fzero}*time)
+Rsource   src      in       50
+Rload     out      0        50
+Vrange    rdrive   0        {vdd}
+
+.include benches/oppoint.sp
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(src) v(out)
+
+alter vrange dc = $range_high
+tran 1p 28.5n 0 1p
+wrdata compression_high.dat v(src) v(out)
+destroy
+
+alter vrange dc = 0
+tran 1p 28.5n 0 1p
+wrdata compression_low.dat v(src) v(out)
+destroy
+alter vrange dc = $range_high
+.endc
+
+.end

@@ -1,0 +1,170 @@
+# =============================================================================
+# compression.tcl   Input 1 dB compression of ka_driver at 28 GHz
+# =============================================================================
+
+source [file join [file dirname [file normalize [info script]]] rf.tcl]
+
+set ppc            64
+set z0             50.0
+set min_levels     4
+set min_rise_db    0.5
+set small_signal   0.2
+set compression    1.0
+set known_ranges   {high low}
+
+# -----------------------------------------------------------------------------
+# Options
+# -----------------------------------------------------------------------------
+
+# {ranges numeric-options}; -ranges takes a list of range names, so it is
+# taken out before rf::options, which accepts positive numbers only.
+proc split_options {argv} {
+    global known_ranges
+    if {[llength $argv] % 2} {
+        rf::fail "usage: options are -f0, -dwell, -window, -ranges, each with a value"
+    }
+    set ranges $known_ranges
+    set rest {}
+    foreach {name value} $argv {
+        if {$name eq "-ranges"} {
+            set ranges $value
+        } else {
+            lappend rest $name $value
+        }
+    }
+    if {[catch {llength $ranges} count] || $count == 0} {
+        rf::fail "option -ranges needs a list of ranges from: $known_ranges"
+    }
+    set seen {}
+    foreach range $ranges {
+        if {$range ni $known_ranges} {
+            rf::fail "option -ranges: unknown range \"$range\" (known: $known_ranges)"
+        }
+        if {$range in $seen} {
+            rf::fail "option -ranges: range $range given twice"
+        }
+        lappend seen $range
+    }
+    list $ranges $rest
+}
+
+# -----------------------------------------------------------------------------
+# Levels of one range
+# -----------------------------------------------------------------------------
+
+# Returns {pins gains}, input power (dBm) and transducer gain (dB) of every
+# whole dwell in the record.
+proc measure_levels {path f0 dwell window} {
+    global ppc z0 min_levels
+
+    set tbl [rf::read_table $path]
+    set t   [rf::column $tbl time]
+    set src [rf::column $tbl v(src)]
+    set out [rf::column $tbl v(out)]
+    if {[catch {rf::drop_repeats $t $src $out} cols]} {
+        rf::fail "$path: time: $cols"
+    }
+    lassign $cols t src out
+    rf::require_rows $t 2 $path
+
+    set start [lindex $t 0]
+    set stop  [lindex $t end]
+    set count [expr {int(floor(($stop - $start)/$dwell + 1e-4))}]
+    if {$count < $min_levels} {
+        rf::fail "$path: the record holds $count whole dwell(s) of [format %g $dwell] s, at least $min_levels needed"
+    }
+    set ncyc [expr {int(floor($window*$f0 + 1e-9))}]
+
+    set pins  {}
+    set gains {}
+    for {set k 0} {$k < $count} {incr k} {
+        # The last dwell may end a rounding error past the last sample, so
+        # its window is held inside the record.
+        set end [expr {min($start + ($k + 1)*$dwell, $stop)}]
+        set from [expr {$end - $ncyc/$f0}]
+        set a_src [dict get [rf::tone_fit $t $src $f0 $from $ncyc $ppc] amp]
+        set a_out [dict get [rf::tone_fit $t $out $f0 $from $ncyc $ppc] amp]
+        if {!($a_src > 0)} { rf::fail "$path: no [format %g $f0] Hz tone on v(src) at level [expr {$k + 1}]" }
+        if {!($a_out > 0)} { rf::fail "$path: no [format %g $f0] Hz tone on v(out) at level [expr {$k + 1}]" }
+        lappend pins  [rf::db10 [expr {$a_src*$a_src/(8.0*$z0)/1e-3}]]
+        lappend gains [rf::db20 [expr {2.0*$a_out/$a_src}]]
+    }
+    list $pins $gains
+}
+
+# -----------------------------------------------------------------------------
+# Checks on the levels
+# -----------------------------------------------------------------------------
+
+proc check_levels {path pins gains} {
+    global min_rise_db small_signal
+    for {set k 1} {$k < [llength $pins]} {incr k} {
+        set rise [expr {[lindex $pins $k] - [lindex $pins $k-1]}]
+        if {!($rise >= $min_rise_db)} {
+            rf::fail [format "%s: level %d (%.3f dBm) rises %.3f dB from level %d, at least %g dB needed" \
+                $path [expr {$k + 1}] [lindex $pins $k] $rise $k $min_rise_db]
+        }
+    }
+    set change [expr {[lindex $gains 1] - [lindex $gains 0]}]
+    if {abs($change) > $small_signal} {
+        rf::fail [format "%s: the gain moves %.3f dB from level 1 to level 2, more than %g dB, so level 1 is not small-signal" \
+            $path $change $small_signal]
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Compression point
+# -----------------------------------------------------------------------------
+
+# Returns {pin bound}.  Expansion is allowed, so the point is the first level
+# at or below G0 - 1 dB, interpolated against the level before it.  When no
+# level gets there, the last level's input is a lower bound.
+proc compression_point {pins gains} {
+    global compression
+    set target [expr {[lindex $gains 0] - $compression}]
+    for {set k 1} {$k < [llength $gains]} {incr k} {
+        set g1 [lindex $gains $k]
+        if {$g1 <= $target} {
+            set g0 [lindex $gains $k-1]
+            set p0 [lindex $pins $k-1]
+            set p1 [lindex $pins $k]
+            return [list [expr {$p0 + ($p1 - $p0)*($target - $g0)/($g1 - $g0)}] 0]
+        }
+    }
+    list [lindex $pins end] 1
+}
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
+
+rf::run compression {
+    lassign [split_options $argv] ranges numeric
+    set opts [rf::options $numeric {-f0 28e9 -dwell 1.5e-9 -window 0.5e-9}]
+    set f0     [dict get $opts -f0]
+    set dwell  [dict get $opts -dwell]
+    set window [dict get $opts -window]
+
+    set ncyc [expr {int(floor($window*$f0 + 1e-9))}]
+    if {$ncyc < 4} {
+        rf::fail "window [format %g $window] s holds $ncyc cycle(s) of [format %g $f0] Hz, at least 4 needed"
+    }
+    if {$window > $dwell*(1.0 + 1e-9)} {
+        rf::fail "window [format %g $window] s does not fit in a dwell of [format %g $dwell] s"
+    }
+
+    foreach range $ranges {
+        set path [rf::datafile compression_$range.dat]
+        lassign [measure_levels $path $f0 $dwell $window] pins gains
+        check_levels $path $pins $gains
+        lassign [compression_point $pins $gains] ip1db bound
+        set gain0 [lindex $gains 0]
+
+        rf::figure ip1db_${range}_dbm    $ip1db
+        rf::figure ip1db_${range}_bound  $bound
+        rf::figure op1db_${range}_dbm    [expr {$ip1db + $gain0 - $compression}]
+        rf::figure gain0_${range}_db     $gain0
+        rf::figure gain_max_${range}_db  [tcl::mathfunc::max {*}$gains]
+        rf::figure levels_${range}       [llength $gains]
+    }
+}

@@ -1,0 +1,20 @@
+* Unstable node: parallel RLC tank with negative G, 15.9 GHz
+* =============================================================================
+* st_tank_neg.cir   Parallel RLC tank with negative G
+* =============================================================================
+Iprobe    0        n        dc 0 ac 1
+R1        n        0        -200
+L1        n        0        0.5n
+C1        n        0        0.2p
+
+.control
+set num_threads=1
+ac dec 100 1e7 5e11
+let z = v(n)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata st_tank_neg.dat z
+quit
+.endc
+.end

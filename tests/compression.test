@@ -1,0 +1,406 @@
+# =============================================================================
+# compression.test   Tests of meas/compression.tcl on generated tones
+# =============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+# off unless asked for: tclsh tests/compression.test -constraints knownMiss
+if {"knownMiss" ni [configure -constraints]} { testConstraint knownMiss 0 }
+
+namespace eval ::cp {
+    variable root  [file dirname [file dirname [file normalize [info script]]]]
+    variable cases [file join $root tests cases]
+    variable tmp   [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+                        ka_compression_test.[pid]]
+    file delete -force $tmp
+    file mkdir $tmp
+}
+
+# -----------------------------------------------------------------------------
+# Running the script
+# -----------------------------------------------------------------------------
+
+proc cp::folder {name} {
+    variable tmp
+    set dir [file join $tmp $name]
+    file delete -force $dir
+    file mkdir $dir
+    return $dir
+}
+
+# cp::make dir range ?-option value ...? -- compression_range.dat by cp_make.tcl
+proc cp::make {dir range args} {
+    variable cases
+    exec tclsh [file join $cases cp_make.tcl] [file join $dir compression_$range.dat] {*}$args
+    return $dir
+}
+
+proc cp::copy {dir range source} {
+    file copy -force $source [file join $dir compression_$range.dat]
+    return $dir
+}
+
+# Returns a dict: code, out, err.  SIGNOFF_DIR is dir, or unset when dir
+# is empty.
+proc cp::run {dir args} {
+    variable root
+    variable tmp
+    set saved [array get ::env SIGNOFF_DIR]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    if {$dir ne ""} { set ::env(SIGNOFF_DIR) $dir }
+    set outfile [file join $tmp stdout.txt]
+    set errfile [file join $tmp stderr.txt]
+    set failed [catch {
+        exec tclsh [file join $root meas compression.tcl] {*}$args > $outfile 2> $errfile
+    } msg opts]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    set code 0
+    if {$failed} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] ne "CHILDSTATUS"} { error "could not run compression.tcl: $msg" }
+        set code [lindex $ec 2]
+    }
+    set chan [open $outfile]; set out [read -nonewline $chan]; close $chan
+    set chan [open $errfile]; set err [read -nonewline $chan]; close $chan
+    file delete $outfile $errfile
+    dict create code $code out $out err $err
+}
+
+# The printed figures as a dict; every line must read "name = number".
+proc cp::figures {result} {
+    if {[dict get $result code] != 0} {
+        error "exit [dict get $result code]: [dict get $result err]"
+    }
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set figs {}
+    foreach line [split [dict get $result out] \n] {
+        if {![regexp "^(\[A-Za-z0-9_\]+) = ($number)\$" $line -> name value]} {
+            error "not a figure line: \"$line\""
+        }
+        dict set figs $name $value
+    }
+    return $figs
+}
+
+# Tolerances by kind: point (ip1db, op1db) 0.05 dB, gain 0.01 dB, exact.
+# Returns the mismatches, "" when every figure is as expected.
+proc cp::check {figs expect} {
+    set bad {}
+    foreach {name kind want} $expect {
+        if {![dict exists $figs $name]} {
+            lappend bad "$name missing"
+            continue
+        }
+        set got [dict get $figs $name]
+        switch $kind {
+            point   { set ok [expr {abs($got - $want) <= 0.05}] }
+            gain    { set ok [expr {abs($got - $want) <= 0.01}] }
+            exact   { set ok [expr {$got == $want}] }
+            default { error "kind $kind" }
+        }
+        if {!$ok} {
+            lappend bad [format "%s = %s, expected %s %.8g" $name $got $kind $want]
+        }
+    }
+    join $bad "; "
+}
+
+# "" when the script exited non-zero with one line on stderr matching
+# pattern and nothing on stdout
+proc cp::fails {result pattern} {
+    set bad {}
+    if {[dict get $result code] == 0} { lappend bad "exit status 0" }
+    if {[dict get $result out] ne ""} { lappend bad "stdout: [dict get $result out]" }
+    set err [dict get $result err]
+    if {$err eq "" || [llength [split $err \n]] != 1} {
+        lappend bad "stderr is not one line: $err"
+    } elseif {![regexp -- $pattern $err]} {
+        lappend bad "stderr \"$err\" does not match \"$pattern\""
+    }
+    join $bad "; "
+}
+
+# -----------------------------------------------------------------------------
+# Answers by hand
+# -----------------------------------------------------------------------------
+# The EMF amplitude for an available power P (dBm) into 50 ohm is
+# a = sqrt(8 * 50 ohm * 1 mW * 10^(P/10)), and the amplifier's output tone is
+# b = g a / (1 + (g a/vsat)^(2p))^(1/(2p)) with g = 10^(G/20)/2, so the
+# transducer gain 20 log10(2b/a) falls below G by 10/p log10(1 + u^(2p)),
+# u = g a / vsat.  It is 1 dB down where 1 + u^(2p) = 10^(2p/20), so
+#
+#   u1 = (10^(p/10) - 1)^(1/(2p)),   a1 = u1 vsat / g.
+#
+# For p = 2 this is u1 = (10^0.2 - 1)^(1/4) = 0.87449.
+
+set cp::levels 16
+set cp::pin0   -40.0
+set cp::step   2.0
+
+proc cp::emf {pin} { expr {sqrt(8.0*50.0*1e-3*10.0**($pin/10.0))} }
+proc cp::dbm {a}   { expr {10.0*log10($a*$a/(8.0*50.0)/1e-3)} }
+
+# Exact transducer gain (dB) at pin for a model {gain vsat p ?bump bumpat
+# bumpwidth?}; a vsat of 0 is no compression.
+proc cp::gain_at {pin model} {
+    lassign $model gain vsat p bump bumpat bumpwidth
+    set db $gain
+    if {$vsat > 0} {
+        set u [expr {10.0**($gain/20.0)/2.0*[emf $pin]/$vsat}]
+        set db [expr {$db - 10.0/$p*log10(1.0 + $u**(2.0*$p))}]
+    }
+    if {$bump ne ""} {
+        set db [expr {$db + $bump*exp(-0.5*(($pin - $bumpat)/$bumpwidth)**2)}]
+    }
+    return $db
+}
+
+proc cp::true_ip1db {model} {
+    lassign $model gain vsat p
+    set u1 [expr {(10.0**($p/10.0) - 1.0)**(1.0/(2.0*$p))}]
+    dbm [expr {$u1*$vsat/(10.0**($gain/20.0)/2.0)}]
+}
+
+# Expected figures for range R: the exact gains at the 16 levels, G0 the
+# first, and the 1 dB point by the script's own rule (linear in dB between
+# the two levels around the first fall to G0 - 1 dB).  With reference max
+# the fall is taken from the largest gain instead, a wrong rule that the
+# expansion case must catch.
+proc cp::expected {range model {reference gain0}} {
+    variable levels
+    variable pin0
+    variable step
+    set pins {}
+    set gains {}
+    for {set k 0} {$k < $levels} {incr k} {
+        lappend pins [expr {$pin0 + $k*$step}]
+        lappend gains [gain_at [lindex $pins end] $model]
+    }
+    set gain0 [lindex $gains 0]
+    set top [tcl::mathfunc::max {*}$gains]
+    set target [expr {($reference eq "max" ? $top : $gain0) - 1.0}]
+    set ip1db [lindex $pins end]
+    set bound 1
+    for {set k 1} {$k < $levels} {incr k} {
+        set g1 [lindex $gains $k]
+        if {$g1 <= $target} {
+            set g0 [lindex $gains $k-1]
+            set p0 [lindex $pins $k-1]
+            set ip1db [expr {$p0 + $step*($target - $g0)/($g1 - $g0)}]
+            set bound 0
+            break
+        }
+    }
+    list ip1db_${range}_dbm point $ip1db ip1db_${range}_bound exact $bound \
+        op1db_${range}_dbm point [expr {$ip1db + $gain0 - 1.0}] \
+        gain0_${range}_db gain $gain0 gain_max_${range}_db gain $top \
+        levels_${range} exact $levels
+}
+
+proc cp::generator_options {model} {
+    lassign $model gain vsat p bump bumpat bumpwidth
+    set args [list -gain $gain -vsat $vsat -p $p]
+    if {$bump ne ""} { lappend args -bump $bump -bumpat $bumpat -bumpwidth $bumpwidth }
+    return $args
+}
+
+# -----------------------------------------------------------------------------
+# Amplifier models
+# -----------------------------------------------------------------------------
+# strong   G 20 dB, vsat 0.3 V, true input 1 dB point -21.62 dBm
+# weak     G 8 dB, vsat 0.2 V, true input 1 dB point -13.14 dBm
+# expand   strong with a 0.5 dB Gaussian bump at -30 dBm (3 dB wide), so the
+#          gain at -30 dBm stands 0.47 dB above G0
+# linear   G 15 dB, no compression up to the last level (-10 dBm)
+
+set cp::strong {20.0 0.3 2}
+set cp::weak   {8.0 0.2 2}
+set cp::expand {20.0 0.3 2 0.5 -30.0 3.0}
+set cp::linear {15.0 0 2}
+
+# strong in the high file and weak in the low file, then the other way round
+set cp::dir_rapp [cp::folder rapp]
+cp::make $cp::dir_rapp high {*}[cp::generator_options $cp::strong]
+cp::make $cp::dir_rapp low  {*}[cp::generator_options $cp::weak]
+set cp::dir_swapped [cp::folder swapped]
+cp::copy $cp::dir_swapped high [file join $cp::dir_rapp compression_low.dat]
+cp::copy $cp::dir_swapped low  [file join $cp::dir_rapp compression_high.dat]
+
+set cp::good_low [file join $cp::dir_rapp compression_low.dat]
+
+# figures of the Rapp folder, run once
+proc cp::rapp_figures {} {
+    variable rapp_figures
+    if {![info exists rapp_figures]} {
+        variable dir_rapp
+        set rapp_figures [figures [run $dir_rapp]]
+    }
+    return $rapp_figures
+}
+
+# six small-signal levels, for the option checks
+set cp::dir_short [cp::folder short]
+cp::make $cp::dir_short high -levels 6 {*}[cp::generator_options $cp::strong]
+cp::make $cp::dir_short low  -levels 6 {*}[cp::generator_options $cp::weak]
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+test compression-names {compression.tcl prints its figures, high range first} -body {
+    dict keys [cp::rapp_figures]
+} -result {ip1db_high_dbm ip1db_high_bound op1db_high_dbm gain0_high_db gain_max_high_db levels_high ip1db_low_dbm ip1db_low_bound op1db_low_dbm gain0_low_db gain_max_low_db levels_low}
+
+# The hand answer interpolates between the exact gains at the 2 dB levels,
+# as the script does; the step leaves it 0.08 dB (strong) and 0.14 dB (weak)
+# from the true point.
+test compression-rapp {Rapp p = 2: strong amplifier in the high file, weak in the low file} -body {
+    cp::check [cp::rapp_figures] \
+        [concat [cp::expected high $cp::strong] [cp::expected low $cp::weak]]
+} -result {}
+
+test compression-swapped {the two amplifiers swapped between the files} -body {
+    cp::check [cp::figures [cp::run $cp::dir_swapped]] \
+        [concat [cp::expected high $cp::weak] [cp::expected low $cp::strong]]
+} -result {}
+
+test compression-interpolation {the interpolated hand answers lie within 0.2 dB of the true 1 dB points} -body {
+    set bad {}
+    foreach model [list $cp::strong $cp::weak] {
+        set interpolated [lindex [cp::expected high $model] 2]
+        set true [cp::true_ip1db $model]
+        if {abs($interpolated - $true) > 0.2} {
+            lappend bad "$model: $interpolated against $true dBm"
+        }
+    }
+    join $bad "; "
+} -result {}
+
+test compression-true-point {the measured points lie within 0.2 dB of the true 1 dB points} -body {
+    set figs [cp::rapp_figures]
+    set bad {}
+    foreach {range model} [list high $cp::strong low $cp::weak] {
+        set got [dict get $figs ip1db_${range}_dbm]
+        set true [cp::true_ip1db $model]
+        if {abs($got - $true) > 0.2} { lappend bad "$range: $got against $true dBm" }
+    }
+    join $bad "; "
+} -result {}
+
+test compression-expansion {0.5 dB of gain expansion before compression} -body {
+    set dir [cp::folder expansion]
+    cp::make $dir high {*}[cp::generator_options $cp::expand]
+    cp::copy $dir low $cp::good_low
+    cp::check [cp::figures [cp::run $dir]] \
+        [concat [cp::expected high $cp::expand] [cp::expected low $cp::weak]]
+} -result {}
+
+# The expansion case must tell the rules apart: taking the 1 dB fall from
+# the largest gain instead of G0 reads a point well away.
+test compression-expansion-discriminates {the expansion case moves a wrong rule by more than 0.2 dB} -body {
+    set right [lindex [cp::expected high $cp::expand gain0] 2]
+    set wrong [lindex [cp::expected high $cp::expand max] 2]
+    expr {abs($right - $wrong) > 0.2}
+} -result 1
+
+test compression-never {no compression up to the last level: a lower bound, flagged} -body {
+    set dir [cp::folder never]
+    cp::make $dir high {*}[cp::generator_options $cp::linear]
+    cp::copy $dir low $cp::good_low
+    cp::check [cp::figures [cp::run $dir]] [concat [cp::expected high $cp::linear] \
+        ip1db_high_dbm point -10.0 op1db_high_dbm point 4.0]
+} -result {}
+
+test compression-one-range {-ranges high prints the high range only} -body {
+    dict keys [cp::figures [cp::run $cp::dir_rapp -ranges high]]
+} -result {ip1db_high_dbm ip1db_high_bound op1db_high_dbm gain0_high_db gain_max_high_db levels_high}
+
+# Five whole dwells and 0.7 ns of a sixth level, at 1 ns dwells measured
+# over 0.3 ns: the levels to -32 dBm are all small-signal.
+test compression-partial-dwell {whole dwells only, with -dwell and -window} -body {
+    set dir [cp::folder partial]
+    cp::make $dir high -levels 5 -extra 0.7e-9 -dwell 1e-9 -tau 30e-12 {*}[cp::generator_options $cp::strong]
+    cp::make $dir low  -levels 5 -dwell 1e-9 -tau 30e-12 {*}[cp::generator_options $cp::weak]
+    set figs [cp::figures [cp::run $dir -dwell 1e-9 -window 0.3e-9]]
+    cp::check $figs [list levels_high exact 5 levels_low exact 5 \
+        ip1db_high_bound exact 1 ip1db_high_dbm point -32.0 \
+        gain0_high_db gain [cp::gain_at -40 $cp::strong] \
+        gain_max_high_db gain [cp::gain_at -40 $cp::strong] \
+        ip1db_low_bound exact 1 ip1db_low_dbm point -32.0]
+} -result {}
+
+# -----------------------------------------------------------------------------
+# Failures on generated data
+# -----------------------------------------------------------------------------
+
+foreach {name generate pattern} {
+    slow-rise      {-levels 6 -step 0.4}           {level 2 \(-39\.6[0-9]+ dBm\) rises 0\.40[0-9] dB from level 1, at least 0.5 dB needed}
+    falling        {-levels 6 -pin0 -30 -step -2}  {level 2 \(-32\.0[0-9]+ dBm\) rises -(1\.99|2\.00)[0-9] dB from level 1}
+    large-first    {-levels 6 -pin0 -24}           {level 1 is not small-signal}
+    three-levels   {-levels 3 -extra 1.4e-9}       {holds 3 whole dwell\(s\) of 1.5e-09 s, at least 4 needed}
+} {
+    test compression-fails-$name "compression.tcl fails: $name" -body {
+        set dir [cp::folder fails]
+        cp::make $dir high {*}$generate {*}[cp::generator_options $cp::strong]
+        cp::copy $dir low $cp::good_low
+        cp::fails [cp::run $dir] $pattern
+    } -result {}
+}
+
+foreach {name options pattern} {
+    long-window    {-window 2e-9}       {window 2e-09 s does not fit in a dwell of 1.5e-09 s}
+    few-cycles     {-window 1e-10}      {holds 2 cycle\(s\) of 2.8e\+10 Hz, at least 4 needed}
+    bad-option     {-dwell abc}         {option -dwell needs a positive number}
+    odd-options    {-dwell}             {usage}
+    unknown-range  {-ranges mid}        {unknown range "mid"}
+    twice-range    {-ranges {low low}}  {range low given twice}
+    empty-ranges   {-ranges {}}         {needs a list of ranges}
+} {
+    test compression-option-$name "compression.tcl refuses $options" -body {
+        cp::fails [cp::run $cp::dir_short {*}$options] $pattern
+    } -result {}
+}
+
+# -----------------------------------------------------------------------------
+# Failures on bad files
+# -----------------------------------------------------------------------------
+
+foreach {name file pattern} {
+    empty        cp_empty.dat        {compression_high.dat: empty file}
+    header-only  cp_header_only.dat  {compression_high.dat: header only}
+    nonnumeric   cp_nonnumeric.dat   {line 5: "1.5362219e-O2" is not a number}
+    short-row    cp_short_row.dat    {line 6: 2 fields, the header has 3}
+    no-out       cp_no_out.dat       {compression_high.dat: no column v\(out\)}
+} {
+    test compression-bad-$name "compression.tcl fails on $file" -body {
+        set dir [cp::folder bad]
+        cp::copy $dir high [file join $cp::cases $file]
+        cp::copy $dir low $cp::good_low
+        cp::fails [cp::run $dir] $pattern
+    } -result {}
+}
+
+test compression-bad-low {a bad low file fails after a good high file} -body {
+    set dir [cp::folder bad_low]
+    cp::copy $dir high [file join $cp::dir_rapp compression_high.dat]
+    cp::copy $dir low [file join $cp::cases cp_short_row.dat]
+    cp::fails [cp::run $dir] {compression_low.dat line 6: 2 fields}
+} -result {}
+
+test compression-missing {compression.tcl fails without compression_low.dat} -body {
+    set dir [cp::folder missing]
+    cp::copy $dir high [file join $cp::dir_rapp compression_high.dat]
+    cp::fails [cp::run $dir] {compression_low.dat: no such file}
+} -result {}
+
+test compression-no-dir {compression.tcl fails without SIGNOFF_DIR} -body {
+    cp::fails [cp::run ""] {^compression: SIGNOFF_DIR is not set$}
+} -result {}
+
+# -----------------------------------------------------------------------------
+
+file delete -force $cp::tmp
+cleanupTests
