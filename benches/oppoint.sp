@@ -18,6 +18,9 @@ echo "ic1_high_ma = $&ic1_high_ma"
 echo "ic2_high_ma = $&ic2_high_ma"
 echo "ic3_high_ma = $&ic3_high_ma"
 echo "vbe1_v = $&vbe1_v"
+echo "viref1_v = $&v(iref1)"
+echo "viref2_v = $&v(iref2)"
+echo "viref3_v = $&v(iref3)"
 destroy
 
 * low range
