@@ -14,13 +14,17 @@ all: test
 # -----------------------------------------------------------------------------
 # Main benches at the typical corner
 # -----------------------------------------------------------------------------
+# A bench with a missed row still prints its table; the exit status is set
+# once every bench has run.
 table:
-	@for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
-	@for bench in $(BENCHES); do \
-	    cat build/signoff/ka_driver.sim.$$bench/spec/table.md; \
-	done
+	@status=0; \
+	for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner tt || status=1; \
+	done; \
+	for bench in $(BENCHES); do \
+	    cat build/signoff/ka_driver.sim.$$bench/spec/table.md || status=1; \
+	done; \
+	exit $$status
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
