@@ -39,20 +39,8 @@ set defaults {
     -h        0.6e-12
     -seed     1
 }
-if {[llength $argv] < 1 || [llength $argv] % 2 != 1} {
-    puts stderr "usage: tclsh cp_make.tcl FILE ?-name value ...?"
-    exit 2
-}
-set opts $defaults
-foreach {name value} [lrange $argv 1 end] {
-    if {![dict exists $defaults $name]} {
-        puts stderr "cp_make.tcl: unknown option $name"
-        exit 2
-    }
-    dict set opts $name $value
-}
-foreach {name value} $opts { set [string range $name 1 end] $value }
-set file [lindex $argv 0]
+source [file join [file dirname [file normalize [info script]]] gen_options.tcl]
+generator_options cp_make.tcl $defaults $argv
 set w [expr {2.0*acos(-1.0)*$f0}]
 set g [expr {10.0**($gain/20.0)/2.0}]
 

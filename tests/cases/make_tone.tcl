@@ -19,20 +19,8 @@ set defaults {
     -e1 4e-9 -e2 10e-9 -e3 0 -tend 16e-9 -tr 20e-12 -vhigh 1.2
     -h 0.25e-12 -spread 1.0 -seed 1
 }
-if {[llength $argv] < 1 || [llength $argv] % 2 != 1} {
-    puts stderr "usage: tclsh make_tone.tcl FILE ?-name value ...?"
-    exit 2
-}
-set opts $defaults
-foreach {name value} [lrange $argv 1 end] {
-    if {![dict exists $defaults $name]} {
-        puts stderr "make_tone.tcl: unknown option $name"
-        exit 2
-    }
-    dict set opts $name $value
-}
-foreach {name value} $opts { set [string range $name 1 end] $value }
-set file [lindex $argv 0]
+source [file join [file dirname [file normalize [info script]]] gen_options.tcl]
+generator_options make_tone.tcl $defaults $argv
 set w [expr {2.0*acos(-1.0)*$f0}]
 
 # -----------------------------------------------------------------------------
