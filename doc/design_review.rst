@@ -63,7 +63,8 @@ the fault absent. Benches run at every corner unless the row says otherwise.
      - A stage-3 load line drawn at 27 C drove the collector past the
        model's vce_max of 1.6 V at 1.26 V.
      - medium
-     - Stage 3 at 12 mA in two devices, load set at -40 C and 1.26 V.
+     - Stage 3 at 12 mA in two devices. The peak collector voltage at -40 C
+       and 1.26 V is not yet simulated.
      - compression bench (whole chain, every corner) for the compression
        point; the per-stage bench with the peak collector voltage comes with
        the envelope model and is not built yet.

@@ -59,6 +59,6 @@ The table below lists each attempt and its outcome.
 ============
 
 The compression point needs more swing at the collectors of Q2 and Q3, not
-less gain. The next issue sizes stage 2 and stage 3 for their load lines
+less gain. The next design step sizes stage 2 and stage 3 for their load lines
 (current, device area and a lower load resistance at each collector) and
 takes the per-stage compression benches that the envelope model needs.
