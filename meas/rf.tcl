@@ -439,36 +439,6 @@ proc rf::resample {ts ys t0 dt n} {
     return $out
 }
 
-proc rf::solve3 {M r} {
-    for {set c 0} {$c < 3} {incr c} {
-        set p $c
-        for {set i [expr {$c + 1}]} {$i < 3} {incr i} {
-            if {abs([lindex $M $i $c]) > abs([lindex $M $p $c])} { set p $i }
-        }
-        if {[lindex $M $p $c] == 0.0} { fail "singular tone fit" }
-        if {$p != $c} {
-            set row [lindex $M $p]; lset M $p [lindex $M $c]; lset M $c $row
-            set v [lindex $r $p];   lset r $p [lindex $r $c];   lset r $c $v
-        }
-        for {set i [expr {$c + 1}]} {$i < 3} {incr i} {
-            set f [expr {[lindex $M $i $c]/[lindex $M $c $c]}]
-            for {set j $c} {$j < 3} {incr j} {
-                lset M $i $j [expr {[lindex $M $i $j] - $f*[lindex $M $c $j]}]
-            }
-            lset r $i [expr {[lindex $r $i] - $f*[lindex $r $c]}]
-        }
-    }
-    set x {0 0 0}
-    for {set i 2} {$i >= 0} {incr i -1} {
-        set s [lindex $r $i]
-        for {set j [expr {$i + 1}]} {$j < 3} {incr j} {
-            set s [expr {$s - [lindex $M $i $j]*[lindex $x $j]}]
-        }
-        lset x $i [expr {$s/[lindex $M $i $i]}]
-    }
-    return $x
-}
-
 # A cos(w t) + B sin(w t) + C over whole cycles, resampled at ppc points a
 # cycle. The dict holds A, B, C, amp and resid_rms.
 proc rf::tone_fit {ts ys f0 tstart ncycles {ppc 64}} {
@@ -494,7 +464,7 @@ proc rf::tone_fit {ts ys f0 tstart ncycles {ppc 64}} {
     }
 
     # normal equations
-    lassign [solve3 [list [list $cc $cs $c1] [list $cs $ss $s1] [list $c1 $s1 $n]] \
+    lassign [solve [list [list $cc $cs $c1] [list $cs $ss $s1] [list $c1 $s1 $n]] \
                  [list $yc $ys_ $y1]] A B C
     set sum2 0.0
     foreach v $y {c s} $basis {
