@@ -1,4 +1,4 @@
-* ka_driver interstage node impedances, both ranges, 10 MHz to 500 GHz
+* ka_driver interstage node impedances, both ranges, 10 MHz to 10 THz
 * =============================================================================
 * stability.sp   Driving-point impedance of every interstage node
 * =============================================================================

@@ -21,7 +21,7 @@ xcf1    f1     b1     cap_cmim w=11.49e-6 l=11.49e-6           $ 200 fF, DC bloc
 * -----------------------------------------------------------------------------
 * Stage 2
 * -----------------------------------------------------------------------------
-xq2     c2     b2     e2     gnd  npn13G2 Nx=4                 $ 5 mA high range, 1.25 mA low; carries most of the step
+xq2     c2     b2     e2     gnd  npn13G2 Nx=4                 $ 5 mA high range, 1 mA low; carries most of the step
 xc12    m1     b2x    cap_cmim w=12.86e-6 l=12.86e-6           $ 250 fF, raises the base resistance of Q2 toward R_opt
 xrf2    c2     f2     gnd    rppd w=2e-6 l=1.58e-6             $ 239 ohm, holds the gain over corners and sets k
 xcf2    f2     b2     cap_cmim w=11.49e-6 l=11.49e-6           $ 200 fF, DC block of the feedback
