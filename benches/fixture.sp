@@ -4,10 +4,14 @@
 * The supply comes through 100 pH and 0.2 ohm, the greatest supply impedance
 * the pin table allows, so that feedback through vcc shows in every figure.
 * Each reference is PTAT, sourced into its pin with 1 Mohm and 0.1 pF beside it.
+* The range-step sweep divides iref2 and iref3 by ratio2 and ratio3, which is
+* what the switched reference units do in the low range.
 
 .param iref1_27 = 1.25m
 .param iref2_27 = 1.25m
 .param iref3_27 = 3.0m
+.param ratio2   = 1
+.param ratio3   = 1
 
 * -----------------------------------------------------------------------------
 * Supply
@@ -22,10 +26,10 @@ Rsupply   vwire    vcc      0.2
 Biref1    0        iref1    I = {iref1_27}*(temper+273.15)/300.15
 Rleak1    iref1    0        1meg
 Cleak1    iref1    0        0.1p
-Biref2    0        iref2    I = {iref2_27}*(temper+273.15)/300.15
+Biref2    0        iref2    I = {iref2_27/ratio2}*(temper+273.15)/300.15
 Rleak2    iref2    0        1meg
 Cleak2    iref2    0        0.1p
-Biref3    0        iref3    I = {iref3_27}*(temper+273.15)/300.15
+Biref3    0        iref3    I = {iref3_27/ratio3}*(temper+273.15)/300.15
 Rleak3    iref3    0        1meg
 Cleak3    iref3    0        0.1p
 
