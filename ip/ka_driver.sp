@@ -17,17 +17,17 @@ xcore   rfin b1x cbp b1 c1 e1 m1 b2x b2 c2 e2 m2 b3x b3 c3 e3 c3x rfout
 * -----------------------------------------------------------------------------
 * HBT terminal wiring, 5 pH each
 * -----------------------------------------------------------------------------
-* Stage 3 is two devices side by side, so one terminal inductance carries
-* both; that is the pessimistic case against two in parallel.
+* Stages 2 and 3 are two devices side by side, so one terminal inductance
+* carries both; that is the pessimistic case against two in parallel.
 xtb1    b1x   b1     terminal_5ph
 xtc1    c1    c1x    terminal_5ph
 xte1    e1    e1d    terminal_5ph
 xtb2    b2x   b2     terminal_5ph
 xtc2    c2    c2x    terminal_5ph
-xte2    e2    gnd    terminal_5ph
+xte2    e2    e2d    terminal_5ph
 xtb3    b3x   b3     terminal_5ph
-xtc3    c3    c3x    terminal_5ph
-xte3    e3    gnd    terminal_5ph
+xtc3    c3    c3w    terminal_5ph
+xte3    e3    e3d    terminal_5ph
 
 * -----------------------------------------------------------------------------
 * Networks
@@ -35,8 +35,13 @@ xte3    e3    gnd    terminal_5ph
 xle1    e1d   gnd         inductor_q15 l=73p
 xin     b1x   cbp         input_match  lin=420p
 xis1    c1x   m1   vcc gnd interstage  lc=255p z0=87  deg=39 lb=600p
-xis2    c2x   m2   vcc gnd interstage  lc=365p z0=118 deg=21 lb=105p
-xout    c3x   vcc         output_match lco=460p
+xis2    c2x   m2   vcc gnd interstage  lc=350p z0=28  deg=19.6 lb=66p
+xout    c3w   c3x  vcc gnd output_match lco=289p z0=30 deg=7.9
+
+* Emitter inductances of stages 2 and 3. They keep Q2 and Q3 in class A, so
+* each compresses at its bias current and not past vce_max.
+xle2    e2d   gnd         inductor_q15 l=24p        $ 4.2 ohm at 28 GHz, near 1/gm of Q2 in the high range
+xle3    e3d   gnd         inductor_q15 l=23p        $ 4 ohm at 28 GHz, about twice 1/gm of Q3
 
 * -----------------------------------------------------------------------------
 * Wire loads, estimates until the core is drawn and extracted

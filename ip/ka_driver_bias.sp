@@ -15,7 +15,7 @@
 * Range inverter
 * -----------------------------------------------------------------------------
 * rangeb is high in the low range and closes the emitter switches.
-xinvp   rangeb  range   vcc   vcc  sg13_lv_pmos w=24u  l=0.13u ng=8  as=5.61p  ad=4.56p  ps=33.74u pd=27.04u  $ charges 2 pF of switch gates in about 1 ns
+xinvp   rangeb  range   vcc   vcc  sg13_lv_pmos w=24u  l=0.13u ng=8  as=5.61p  ad=4.56p  ps=33.74u pd=27.04u  $ pulls up about 3.4 pF of switch gates
 xinvn   rangeb  range   gnd   gnd  sg13_lv_nmos w=8u   l=0.13u ng=4  as=2.24p  ad=1.52p  ps=14.24u pd=9.52u   $ light load on the 1 kohm range drive
 
 * -----------------------------------------------------------------------------
@@ -29,10 +29,10 @@ xr1bb   iref1   vb1     gnd   rppd w=1e-6 l=7.51e-6                   $ R_B1, se
 xc1     iref1   gnd     cap_cmim w=40e-6 l=40e-6                      $ 2.4 pF, keeps RF off the reference
 
 * -----------------------------------------------------------------------------
-* Stage 2 mirror, N = 4, one fixed and four switched units (r2 = 5)
+* Stage 2 mirror, N = 8, one fixed and 4 switched units (r2 = 5)
 * -----------------------------------------------------------------------------
-xq2f    iref2   b2f     gnd   gnd  npn13G2 Nx=1                       $ 1.25 mA, density of Q2 (5 mA on Nx=4)
-xr2f1   iref2   n2f1    gnd   rppd w=1e-6 l=7.51e-6                   $ R_BR2 = 8 kohm = 4 x R_B2
+xq2f    iref2   b2f     gnd   gnd  npn13G2 Nx=1                       $ 0.71 mA, density of Q2 (5.7 mA on 2 x Nx=4)
+xr2f1   iref2   n2f1    gnd   rppd w=1e-6 l=7.51e-6                   $ R_BR2 = 8 kohm = 8 x R_B2
 xr2f2   n2f1    n2f2    gnd   rppd w=1e-6 l=7.51e-6
 xr2f3   n2f2    n2f3    gnd   rppd w=1e-6 l=7.51e-6
 xr2f4   n2f3    b2f     gnd   rppd w=1e-6 l=7.51e-6
@@ -42,7 +42,7 @@ xr2s11  iref2   n2s11   gnd   rppd w=1e-6 l=7.51e-6                   $ R_BR2
 xr2s12  n2s11   n2s12   gnd   rppd w=1e-6 l=7.51e-6
 xr2s13  n2s12   n2s13   gnd   rppd w=1e-6 l=7.51e-6
 xr2s14  n2s13   b2s1    gnd   rppd w=1e-6 l=7.51e-6
-xm2s1   e2s1    rangeb  gnd   gnd  sg13_lv_nmos w=360u l=0.13u ng=36 as=71.0p ad=68.4p ps=394.2u pd=373.7u  $ 2.3 ohm at ss 85 C, under 1 mV at 0.37 mA
+xm2s1   e2s1    rangeb  gnd   gnd  sg13_lv_nmos w=360u l=0.13u ng=36 as=71.0p ad=68.4p ps=394.2u pd=373.7u  $ 2.3 ohm at ss 85 C, under 0.5 mV at the 0.17 mA of a low-range unit
 
 xq2s2   iref2   b2s2    e2s2  gnd  npn13G2 Nx=1                       $ switched unit
 xr2s21  iref2   n2s21   gnd   rppd w=1e-6 l=7.51e-6                   $ R_BR2
@@ -65,47 +65,50 @@ xr2s43  n2s42   n2s43   gnd   rppd w=1e-6 l=7.51e-6
 xr2s44  n2s43   b2s4    gnd   rppd w=1e-6 l=7.51e-6
 xm2s4   e2s4    rangeb  gnd   gnd  sg13_lv_nmos w=360u l=0.13u ng=36 as=71.0p ad=68.4p ps=394.2u pd=373.7u  $ as xm2s1
 
-xr2b    iref2   vb2     gnd   rppd w=1e-6 l=7.51e-6                   $ R_B2 = 2 kohm, light RF load on the base of Q2
+xr2ba   iref2   vb2     gnd   rppd w=1e-6 l=7.51e-6                   $ R_B2 = 1 kohm, two RU in parallel
+xr2bb   iref2   vb2     gnd   rppd w=1e-6 l=7.51e-6                   $ R_B2, second RU
 xc2     iref2   gnd     cap_cmim w=40e-6 l=40e-6                      $ 2.4 pF, keeps RF off the reference
 
 * -----------------------------------------------------------------------------
-* Stage 3 mirror, N = 12 a unit, three fixed units and one switched (r3 = 4/3)
+* Stage 3 mirror, N = 16 a unit, two fixed and three switched units (r3 = 2.5)
 * -----------------------------------------------------------------------------
-xq3f1   iref3   b3f1    gnd   gnd  npn13G2 Nx=1                       $ 1 mA, density of Q3 (12 mA on 2 x Nx=6)
-xr3f11  iref3   n3f11   gnd   rppd w=1e-6 l=7.51e-6                   $ R_BR3 = 12 kohm = 12 x R_B3
+xq3f1   iref3   b3f1    gnd   gnd  npn13G2 Nx=1                       $ 0.95 mA, density of Q3 (15.2 mA on 2 x Nx=8)
+xr3f11  iref3   n3f11   gnd   rppd w=1e-6 l=7.51e-6                   $ R_BR3 = 8 kohm = 16 x R_B3
 xr3f12  n3f11   n3f12   gnd   rppd w=1e-6 l=7.51e-6
 xr3f13  n3f12   n3f13   gnd   rppd w=1e-6 l=7.51e-6
-xr3f14  n3f13   n3f14   gnd   rppd w=1e-6 l=7.51e-6
-xr3f15  n3f14   n3f15   gnd   rppd w=1e-6 l=7.51e-6
-xr3f16  n3f15   b3f1    gnd   rppd w=1e-6 l=7.51e-6
+xr3f14  n3f13   b3f1    gnd   rppd w=1e-6 l=7.51e-6
 
 xq3f2   iref3   b3f2    gnd   gnd  npn13G2 Nx=1                       $ second fixed unit
 xr3f21  iref3   n3f21   gnd   rppd w=1e-6 l=7.51e-6                   $ R_BR3
 xr3f22  n3f21   n3f22   gnd   rppd w=1e-6 l=7.51e-6
 xr3f23  n3f22   n3f23   gnd   rppd w=1e-6 l=7.51e-6
-xr3f24  n3f23   n3f24   gnd   rppd w=1e-6 l=7.51e-6
-xr3f25  n3f24   n3f25   gnd   rppd w=1e-6 l=7.51e-6
-xr3f26  n3f25   b3f2    gnd   rppd w=1e-6 l=7.51e-6
-
-xq3f3   iref3   b3f3    gnd   gnd  npn13G2 Nx=1                       $ third fixed unit
-xr3f31  iref3   n3f31   gnd   rppd w=1e-6 l=7.51e-6                   $ R_BR3
-xr3f32  n3f31   n3f32   gnd   rppd w=1e-6 l=7.51e-6
-xr3f33  n3f32   n3f33   gnd   rppd w=1e-6 l=7.51e-6
-xr3f34  n3f33   n3f34   gnd   rppd w=1e-6 l=7.51e-6
-xr3f35  n3f34   n3f35   gnd   rppd w=1e-6 l=7.51e-6
-xr3f36  n3f35   b3f3    gnd   rppd w=1e-6 l=7.51e-6
+xr3f24  n3f23   b3f2    gnd   rppd w=1e-6 l=7.51e-6
 
 xq3s1   iref3   b3s1    e3s1  gnd  npn13G2 Nx=1                       $ switched unit
 xr3s11  iref3   n3s11   gnd   rppd w=1e-6 l=7.51e-6                   $ R_BR3
 xr3s12  n3s11   n3s12   gnd   rppd w=1e-6 l=7.51e-6
 xr3s13  n3s12   n3s13   gnd   rppd w=1e-6 l=7.51e-6
-xr3s14  n3s13   n3s14   gnd   rppd w=1e-6 l=7.51e-6
-xr3s15  n3s14   n3s15   gnd   rppd w=1e-6 l=7.51e-6
-xr3s16  n3s15   b3s1    gnd   rppd w=1e-6 l=7.51e-6
-xm3s1   e3s1    rangeb  gnd   gnd  sg13_lv_nmos w=960u l=0.13u ng=96 as=185.4p ad=182.4p ps=1017u pd=996.5u  $ 0.86 ohm at ss 85 C, under 1 mV at 0.8 mA
+xr3s14  n3s13   b3s1    gnd   rppd w=1e-6 l=7.51e-6
+xm3s1   e3s1    rangeb  gnd   gnd  sg13_lv_nmos w=960u l=0.13u ng=96 as=185.4p ad=182.4p ps=1017u pd=996.5u  $ 0.86 ohm at ss 85 C, under 1 mV at the 0.45 mA of a low-range unit
 
-xr3ba   iref3   vb3     gnd   rppd w=1e-6 l=7.51e-6                   $ R_B3 = 1 kohm, two RU in parallel; 2 kohm would eat the iref3 headroom
+xq3s2   iref3   b3s2    e3s2  gnd  npn13G2 Nx=1                       $ switched unit
+xr3s21  iref3   n3s21   gnd   rppd w=1e-6 l=7.51e-6                   $ R_BR3
+xr3s22  n3s21   n3s22   gnd   rppd w=1e-6 l=7.51e-6
+xr3s23  n3s22   n3s23   gnd   rppd w=1e-6 l=7.51e-6
+xr3s24  n3s23   b3s2    gnd   rppd w=1e-6 l=7.51e-6
+xm3s2   e3s2    rangeb  gnd   gnd  sg13_lv_nmos w=960u l=0.13u ng=96 as=185.4p ad=182.4p ps=1017u pd=996.5u  $ as xm3s1
+
+xq3s3   iref3   b3s3    e3s3  gnd  npn13G2 Nx=1                       $ switched unit
+xr3s31  iref3   n3s31   gnd   rppd w=1e-6 l=7.51e-6                   $ R_BR3
+xr3s32  n3s31   n3s32   gnd   rppd w=1e-6 l=7.51e-6
+xr3s33  n3s32   n3s33   gnd   rppd w=1e-6 l=7.51e-6
+xr3s34  n3s33   b3s3    gnd   rppd w=1e-6 l=7.51e-6
+xm3s3   e3s3    rangeb  gnd   gnd  sg13_lv_nmos w=960u l=0.13u ng=96 as=185.4p ad=182.4p ps=1017u pd=996.5u  $ as xm3s1
+
+xr3ba   iref3   vb3     gnd   rppd w=1e-6 l=7.51e-6                   $ R_B3 = 500 ohm, four RU in parallel, light on the iref3 headroom
 xr3bb   iref3   vb3     gnd   rppd w=1e-6 l=7.51e-6                   $ R_B3, second RU
+xr3bc   iref3   vb3     gnd   rppd w=1e-6 l=7.51e-6                   $ R_B3, third RU
+xr3bd   iref3   vb3     gnd   rppd w=1e-6 l=7.51e-6                   $ R_B3, fourth RU
 xc3     iref3   gnd     cap_cmim w=40e-6 l=40e-6                      $ 2.4 pF, keeps RF off the reference
 
 .ends ka_driver_bias
