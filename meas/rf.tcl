@@ -147,8 +147,9 @@ proc rf::bad_row {path lineno line ncol} {
     fail "$path line $lineno: [llength $fields] fields, the header has $ncol"
 }
 
+# ngspice vector names are not case-sensitive
 proc rf::positions {tbl name} {
-    return [lsearch -all -exact [dict get $tbl names] $name]
+    return [lsearch -all -exact -nocase [dict get $tbl names] $name]
 }
 
 proc rf::column {tbl name} {

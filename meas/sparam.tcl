@@ -49,6 +49,8 @@ proc measure_range {range} {
     lassign [rf::band_min $f $k     $stab] kmin kmin_f
     lassign [rf::band_max $f $delta $stab] dmax dmax_f
     set g28 [rf::interp $f $gain $f_centre "$path: gain at 28 GHz"]
+    set glo [rf::interp $f $gain $band_lo "$path: gain at the lower band edge"]
+    set ghi [rf::interp $f $gain $band_hi "$path: gain at the upper band edge"]
 
     # figures
     rf::figure gain_min_${range}_db  $gmin
@@ -68,15 +70,19 @@ proc measure_range {range} {
         set bw [rf::bw3db $f $gain $f_centre "$path: 3 dB bandwidth"]
         rf::figure bw3db_high_ghz [expr {$bw/$GHz}]
     }
-    return $g28
+    list $g28 $glo $ghi
 }
 
 # =============================================================================
 # Measurement
 # =============================================================================
 
+# The step is also printed at both band edges, where the current-dependent
+# capacitances of the switched stages tilt it.
 rf::run sparam {
-    set g28_high [measure_range high]
-    set g28_low  [measure_range low]
-    rf::figure step_db [expr {$g28_high - $g28_low}]
+    lassign [measure_range high] g28_high glo_high ghi_high
+    lassign [measure_range low]  g28_low  glo_low  ghi_low
+    rf::figure step_db    [expr {$g28_high - $g28_low}]
+    rf::figure step_lo_db [expr {$glo_high - $glo_low}]
+    rf::figure step_hi_db [expr {$ghi_high - $ghi_low}]
 }

@@ -4,6 +4,13 @@
 
 package require tcltest 2.5
 
+# The measurement cases simulate their networks, so a machine without
+# ngspice fails the suite here rather than in each case.
+if {[auto_execok ngspice] eq ""} {
+    puts stderr "all.tcl: ngspice is not on PATH, and the measurement cases need it"
+    exit 1
+}
+
 # =============================================================================
 # Known misses
 # =============================================================================

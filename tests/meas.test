@@ -9,7 +9,6 @@ configure {*}$argv
 # Known misses stay off unless asked for (-constraints knownMiss), and
 # tests/all.tcl runs them after the others.
 if {"knownMiss" ni [configure -constraints]} { testConstraint knownMiss 0 }
-testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
 
 namespace eval ::mt {
     variable root  [file dirname [file dirname [file normalize [info script]]]]
@@ -354,27 +353,29 @@ proc mt::sparam_case {high low} {
 proc mt::sparam_expect {high low bw} {
     set e [concat [expect_range $high high] [expect_range $low low]]
     lappend e step_db db [expr {[gain_at $high 28e9] - [gain_at $low 28e9]}]
+    lappend e step_lo_db db [expr {[gain_at $high 26.5e9] - [gain_at $low 26.5e9]}]
+    lappend e step_hi_db db [expr {[gain_at $high 31.5e9] - [gain_at $low 31.5e9]}]
     lappend e bw3db_high_ghz {*}$bw
 }
 
 set mt::bw_a [mt::bw3db_bp sp_bp_a 1.2e-9 27e-15]
 set mt::bw_b [mt::bw3db_bp sp_bp_b 1.2e-9 22e-15]
 
-test sparam-names {sparam.tcl prints exactly its figures, each as "name = number"} -constraints ngspice -body {
+test sparam-names {sparam.tcl prints exactly its figures, each as "name = number"} -body {
     dict keys [mt::sparam_case sp_bp_a sp_series_c]
-} -result {gain_min_high_db gain_min_high_ghz gain_max_high_db gain28_high_db s11_max_high_db s11_max_high_ghz s22_max_high_db s22_max_high_ghz k_min_high k_min_high_ghz delta_max_high delta_max_high_ghz bw3db_high_ghz gain_min_low_db gain_min_low_ghz gain_max_low_db gain28_low_db s11_max_low_db s11_max_low_ghz s22_max_low_db s22_max_low_ghz k_min_low k_min_low_ghz delta_max_low delta_max_low_ghz step_db}
+} -result {gain_min_high_db gain_min_high_ghz gain_max_high_db gain28_high_db s11_max_high_db s11_max_high_ghz s22_max_high_db s22_max_high_ghz k_min_high k_min_high_ghz delta_max_high delta_max_high_ghz bw3db_high_ghz gain_min_low_db gain_min_low_ghz gain_max_low_db gain28_low_db s11_max_low_db s11_max_low_ghz s22_max_low_db s22_max_low_ghz k_min_low k_min_low_ghz delta_max_low delta_max_low_ghz step_db step_lo_db step_hi_db}
 
-test sparam-bp-a-series-c {high: L-C band-pass at 27.96 GHz, low: series C} -constraints ngspice -body {
+test sparam-bp-a-series-c {high: L-C band-pass at 27.96 GHz, low: series C} -body {
     mt::check [mt::sparam_case sp_bp_a sp_series_c] \
         [mt::sparam_expect sp_bp_a sp_series_c [list rel $mt::bw_a]]
 } -result {}
 
-test sparam-series-c-bp-a {swapped: the step changes sign, the worst frequencies move, no 3 dB region} -constraints ngspice -body {
+test sparam-series-c-bp-a {swapped: the step changes sign, the worst frequencies move, no 3 dB region} -body {
     mt::check [mt::sparam_case sp_series_c sp_bp_a] \
         [mt::sparam_expect sp_series_c sp_bp_a {exact 0}]
 } -result {}
 
-test sparam-swap-step {the step of the swapped pair is the negative, and non-zero} -constraints ngspice -body {
+test sparam-swap-step {the step of the swapped pair is the negative, and non-zero} -body {
     set a [dict get [mt::sparam_case sp_bp_a sp_series_c] step_db]
     set b [dict get [mt::sparam_case sp_series_c sp_bp_a] step_db]
     list [expr {abs($a) > 1}] [expr {abs($a + $b) < 1e-9}] \
@@ -382,7 +383,29 @@ test sparam-swap-step {the step of the swapped pair is the negative, and non-zer
         [dict get [mt::sparam_case sp_series_c sp_bp_a] gain_min_high_ghz]
 } -result {1 1 31.5 26.5}
 
-test sparam-hand-values {hand values: series C 30 fF at 26.5 GHz, series L-C 27 fF 3 dB width 100/(2 pi L)} -constraints ngspice -body {
+# A copy of a simulated table with its header in one case
+proc mt::recased {deck how} {
+    variable tmp
+    set chan [open [spice $deck]]; set text [read $chan]; close $chan
+    set lines [split $text \n]
+    set copy [file join $tmp $deck.$how.dat]
+    set chan [open $copy w]
+    puts -nonewline $chan [join [lreplace $lines 0 0 [string to$how [lindex $lines 0]]] \n]
+    close $chan
+    return $copy
+}
+
+# ngspice names vectors without regard to case, so a deck may write s_2_1.
+foreach how {lower upper} {
+    test sparam-names-$how "column names in $how case give the same figures" -body {
+        set dir [mt::folder sp_$how [list \
+            sparam_high.dat [mt::recased sp_bp_a $how] sparam_low.dat [mt::recased sp_series_c $how]]]
+        set got [mt::figures [mt::run sparam.tcl $dir]]
+        expr {$got eq [mt::sparam_case sp_bp_a sp_series_c]}
+    } -result 1
+}
+
+test sparam-hand-values {hand values: series C 30 fF at 26.5 GHz, series L-C 27 fF 3 dB width 100/(2 pi L)} -body {
     # For a series X, |S21|^2 = 1/(1 + (X/(2 Z0))^2), and the 30 fF gives
     # X = 200.19 ohm at 26.5 GHz. The band-pass is 3 dB (not 3.0103 dB) down
     # where X = +-100 sqrt(10^0.3 - 1) ohm, which X = w L - 1/(w C) turns into
@@ -395,29 +418,29 @@ test sparam-hand-values {hand values: series C 30 fF at 26.5 GHz, series L-C 27 
         bw3db_high_ghz rel [expr {100.0*sqrt(10**0.3 - 1)/(2*acos(-1)*1.2e-9)/1e9}]]
 } -result {}
 
-test sparam-bp-b-series-l {high: L-C band-pass at 30.97 GHz, low: series L} -constraints ngspice -body {
+test sparam-bp-b-series-l {high: L-C band-pass at 30.97 GHz, low: series L} -body {
     mt::check [mt::sparam_case sp_bp_b sp_series_l] \
         [mt::sparam_expect sp_bp_b sp_series_l [list rel $mt::bw_b]]
 } -result {}
 
-test sparam-series-l-bp-b {swapped: series L high} -constraints ngspice -body {
+test sparam-series-l-bp-b {swapped: series L high} -body {
     mt::check [mt::sparam_case sp_series_l sp_bp_b] \
         [mt::sparam_expect sp_series_l sp_bp_b {exact 0}]
 } -result {}
 
-test sparam-gain-k-lt1-gt1 {gain blocks: high with k < 1, low with k > 1} -constraints ngspice -body {
+test sparam-gain-k-lt1-gt1 {gain blocks: high with k < 1, low with k > 1} -body {
     set figs [mt::sparam_case sp_gain_k_lt1 sp_gain_k_gt1]
     list [mt::check $figs [mt::sparam_expect sp_gain_k_lt1 sp_gain_k_gt1 {exact 0}]] \
         [expr {[dict get $figs k_min_high] < 1}] [expr {[dict get $figs k_min_low] > 1}]
 } -result {{} 1 1}
 
-test sparam-gain-k-gt1-lt1 {gain blocks swapped: high with k > 1, low with k < 1} -constraints ngspice -body {
+test sparam-gain-k-gt1-lt1 {gain blocks swapped: high with k > 1, low with k < 1} -body {
     set figs [mt::sparam_case sp_gain_k_gt1 sp_gain_k_lt1]
     list [mt::check $figs [mt::sparam_expect sp_gain_k_gt1 sp_gain_k_lt1 {exact 0}]] \
         [expr {[dict get $figs k_min_high] > 1}] [expr {[dict get $figs k_min_low] < 1}]
 } -result {{} 1 1}
 
-test sparam-pi {low: unmatched resistive pi (S11 = -0.2, S22 = +0.4, S21 = 0.4)} -constraints ngspice -body {
+test sparam-pi {low: unmatched resistive pi (S11 = -0.2, S22 = +0.4, S21 = 0.4)} -body {
     # By hand, Y = [0.03 -0.02; -0.02 0.025] S and y = 50 Y give the
     # determinant D = 2.5 * 2.25 - 1 = 4.625 of 1 + y. Then S11 =
     # (-0.5 * 2.25 + 1)/D, S22 = (2.5 * -0.25 + 1)/D and S21 = S12 = 2/D.
@@ -432,7 +455,7 @@ test sparam-pi {low: unmatched resistive pi (S11 = -0.2, S22 = +0.4, S21 = 0.4)}
         k_min_low rel [expr {(1 - $s11**2 - $s22**2 + $delta**2)/(2*$s21**2)}]]]
 } -result {}
 
-test sparam-line {low: lossy line, |S21| = exp(-R len/(2 Z0)) = exp(-0.1)} -constraints ngspice -body {
+test sparam-line {low: lossy line, |S21| = exp(-R len/(2 Z0)) = exp(-0.1)} -body {
     set s21 [expr {exp(-0.1)}]
     mt::check [mt::sparam_case sp_bp_b sp_line] [concat \
         [mt::sparam_expect sp_bp_b sp_line [list rel $mt::bw_b]] [list \
@@ -441,25 +464,25 @@ test sparam-line {low: lossy line, |S21| = exp(-R len/(2 Z0)) = exp(-0.1)} -cons
         k_min_low rel [expr {(1 + $s21**4)/(2*$s21**2)}]]]
 } -result {}
 
-test sparam-unilateral {S12 = 0 at every point: k unbounded, printed as 1e9} -constraints ngspice -body {
+test sparam-unilateral {S12 = 0 at every point: k unbounded, printed as 1e9} -body {
     mt::check [mt::sparam_case sp_bp_a sp_gain_unilateral] [concat \
         [mt::sparam_expect sp_bp_a sp_gain_unilateral [list rel $mt::bw_a]] [list \
         k_min_low exact 1e9 delta_max_low rel [expr {1/9.0}] \
         gain28_low_db db [mt::db20 [expr {16/9.0}]]]]
 } -result {}
 
-test sparam-coarse {28 GHz between sweep points: interpolated in dB; 4 points in the band} -constraints ngspice -body {
+test sparam-coarse {28 GHz between sweep points: interpolated in dB; 4 points in the band} -body {
     mt::check [mt::sparam_case sp_bp_a sp_series_l_coarse] \
         [mt::sparam_expect sp_bp_a sp_series_l_coarse [list rel $mt::bw_a]]
 } -result {}
 
-test sparam-flat-high-fails {a flat high range has a 3 dB region reaching the sweep ends} -constraints ngspice -body {
+test sparam-flat-high-fails {a flat high range has a 3 dB region reaching the sweep ends} -body {
     set dir [mt::folder sp_flat [list sparam_high.dat [mt::spice sp_pi] \
         sparam_low.dat [mt::spice sp_bp_a]]]
     mt::fails [mt::run sparam.tcl $dir] {3 dB region reaches}
 } -result {}
 
-test sparam-line-high-fails {the lossy line as high range: 3 dB region reaches the sweep ends} -constraints ngspice -body {
+test sparam-line-high-fails {the lossy line as high range: 3 dB region reaches the sweep ends} -body {
     set dir [mt::folder sp_line_high [list sparam_high.dat [mt::spice sp_line] \
         sparam_low.dat [mt::spice sp_bp_a]]]
     mt::fails [mt::run sparam.tcl $dir] {3 dB region reaches}
@@ -477,7 +500,7 @@ foreach {name file pattern} {
     real-s21     sp_real_s21.dat     {S_2_1 has 1 column}
 } {
     foreach place {high low} other {low high} {
-        test sparam-bad-$name-$place "sparam.tcl fails on $file as the $place range" -constraints ngspice -body {
+        test sparam-bad-$name-$place "sparam.tcl fails on $file as the $place range" -body {
             set dir [mt::folder sp_bad [list sparam_$place.dat [mt::case $file] \
                 sparam_$other.dat [mt::spice sp_bp_a]]]
             mt::fails [mt::run sparam.tcl $dir] $pattern
@@ -486,7 +509,7 @@ foreach {name file pattern} {
 }
 
 foreach place {high low} other {low high} {
-    test sparam-missing-$place "sparam.tcl fails without sparam_$place.dat" -constraints ngspice -body {
+    test sparam-missing-$place "sparam.tcl fails without sparam_$place.dat" -body {
         set dir [mt::folder sp_missing [list sparam_$other.dat [mt::spice sp_bp_a]]]
         mt::fails [mt::run sparam.tcl $dir] "sparam_$place.dat: no such file"
     } -result {}
@@ -540,14 +563,14 @@ test noise-rs {-rs 25: the same densities against a 25 ohm source} -body {
         source_check rel 2.0]
 } -result {}
 
-test noise-ngspice-dtemp {ngspice .noise: matched 6 dB attenuator, all at 290 K by dtemp: NF = 6.0206 dB} -constraints ngspice -body {
+test noise-ngspice-dtemp {ngspice .noise: matched 6 dB attenuator, all at 290 K by dtemp: NF = 6.0206 dB} -body {
     mt::check [mt::noise_case dtemp [mt::spice nz_atten_dtemp] [mt::spice nz_source_dtemp]] {
         nf28_high_db db 6.0206 nf_min_band_high_db db 6.0206 nf_max_band_high_db db 6.0206
         source_check rel 1.0
     }
 } -result {}
 
-test noise-ngspice-320k {source_check reads 320/290 for a source resistor at 320 K} -constraints ngspice -body {
+test noise-ngspice-320k {source_check reads 320/290 for a source resistor at 320 K} -body {
     mt::check [mt::noise_case hot [mt::spice nz_atten_dtemp] [mt::spice nz_source_320k]] [list \
         source_check rel [expr {320.0/290.0}]]
 } -result {}
@@ -557,7 +580,7 @@ test noise-ngspice-320k {source_check reads 320/290 for a source resistor at 320
 # temp + 273.15 + tnom), so the matched 6 dB attenuator reads NF = 6.41 dB
 # and source_check = 1.093. The script is right, and dtemp or .options temp
 # give the right noise (noise-ngspice-dtemp).
-test noise-ngspice-temp {ngspice .noise: every resistor at temp=16.85: NF = 6.0206 dB, source_check 1} -constraints {ngspice knownMiss} -body {
+test noise-ngspice-temp {ngspice .noise: every resistor at temp=16.85: NF = 6.0206 dB, source_check 1} -constraints knownMiss -body {
     mt::check [mt::noise_case temp [mt::spice nz_atten_temp] [mt::spice nz_source_temp]] {
         nf28_high_db db 6.0206 nf_min_band_high_db db 6.0206 nf_max_band_high_db db 6.0206
         source_check rel 1.0
