@@ -5,7 +5,9 @@
 * The idle current is taken from a transient rather than the operating point
 * alone, so a state the operating point reaches falsely does not pass. Each
 * range holds 20 ns, which covers the HBT self-heating, and the last 10 ns of
-* each are averaged. The power counts vcc and what the reference pins take.
+* each are averaged. The power counts the vcc current and the three reference
+* currents, all at the supply voltage, because on chip the references are
+* drawn from vcc.
 .include ip/ka_driver.sp
 .include benches/fixture.sp
 
@@ -17,9 +19,9 @@ Vedges    edges    0        pwl(0 0 20n 0 20.02n {-vdd})
 .include benches/oppoint.sp
 
 .control
-save i(vsupply) v(vsupply) v(iref1) v(iref2) v(iref3) @biref1[i] @biref2[i] @biref3[i]
+save i(vsupply) v(vsupply) @biref1[i] @biref2[i] @biref3[i]
 tran 20p 40n
-let pdc = -v(vsupply)*i(vsupply) + v(iref1)*@biref1[i] + v(iref2)*@biref2[i] + v(iref3)*@biref3[i]
+let pdc = v(vsupply)*(-i(vsupply) + @biref1[i] + @biref2[i] + @biref3[i])
 meas tran pdc_high_w avg pdc from=10n to=20n
 meas tran pdc_low_w  avg pdc from=30n to=40n
 let pdc_high_mw = 1000*pdc_high_w
