@@ -4,7 +4,8 @@
 * =============================================================================
 * The available power of the tone rises from -40 dBm in 2 dB steps, each held
 * 1.5 ns (exactly 42 cycles, so every step falls on a zero crossing). The
-* measurement fits the last 0.5 ns of each step.
+* measurement fits the last 0.5 ns of each step, and takes the collector peaks
+* of Q2 and Q3 at the core's terminal pins.
 .include ip/ka_driver.sp
 .include benches/fixture.sp
 
@@ -23,16 +24,20 @@ Vrange    rdrive   0        {vdd}
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(src) v(out)
+save v(src) v(out) v(xdut.c2) v(xdut.e2) v(xdut.c3) v(xdut.e3)
 
 alter vrange dc = $range_high
 tran 1p 28.5n 0 1p
-wrdata compression_high.dat v(src) v(out)
+let vce_q2 = v(xdut.c2) - v(xdut.e2)
+let vce_q3 = v(xdut.c3) - v(xdut.e3)
+wrdata compression_high.dat v(src) v(out) vce_q2 vce_q3
 destroy
 
 alter vrange dc = 0
 tran 1p 28.5n 0 1p
-wrdata compression_low.dat v(src) v(out)
+let vce_q2 = v(xdut.c2) - v(xdut.e2)
+let vce_q3 = v(xdut.c3) - v(xdut.e3)
+wrdata compression_low.dat v(src) v(out) vce_q2 vce_q3
 destroy
 alter vrange dc = $range_high
 .endc

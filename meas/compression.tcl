@@ -11,6 +11,7 @@ set min_rise_db    0.5
 set small_signal   0.2
 set compression    1.0
 set known_ranges   {high low}
+set collectors     {vce_q2 vce_q3}
 
 # -----------------------------------------------------------------------------
 # Options
@@ -52,19 +53,21 @@ proc split_options {argv} {
 # Levels of one range
 # -----------------------------------------------------------------------------
 
-# Returns {pins gains}, input power (dBm) and transducer gain (dB) of every
-# whole dwell in the record.
+# Returns {pins gains peaks}: input power (dBm) and transducer gain (dB) of
+# every whole dwell in the record, and for each dwell the greatest
+# collector-emitter voltage of Q2 and Q3 in its window, as {q2 q3}.
 proc measure_levels {path f0 dwell window} {
-    global ppc z0 min_levels
+    global ppc z0 min_levels collectors
 
     set tbl [rf::read_table $path]
     set t   [rf::column $tbl time]
     set src [rf::column $tbl v(src)]
     set out [rf::column $tbl v(out)]
-    if {[catch {rf::drop_repeats $t $src $out} cols]} {
+    set vce [lmap name $collectors {rf::column $tbl $name}]
+    if {[catch {rf::drop_repeats $t $src $out {*}$vce} cols]} {
         rf::fail "$path: time: $cols"
     }
-    lassign $cols t src out
+    set vce [lassign $cols t src out]
     rf::require_rows $t 2 $path
 
     set start [lindex $t 0]
@@ -77,6 +80,7 @@ proc measure_levels {path f0 dwell window} {
 
     set pins  {}
     set gains {}
+    set peaks {}
     for {set k 0} {$k < $count} {incr k} {
         # The last dwell may end a rounding error past the last sample, so
         # its window is held inside the record.
@@ -88,8 +92,17 @@ proc measure_levels {path f0 dwell window} {
         if {!($a_out > 0)} { rf::fail "$path: no [format %g $f0] Hz tone on v(out) at level [expr {$k + 1}]" }
         lappend pins  [rf::db10 [expr {$a_src*$a_src/(8.0*$z0)/1e-3}]]
         lappend gains [rf::db20 [expr {2.0*$a_out/$a_src}]]
+        lappend peaks [lmap v $vce {window_max $t $v $from $end}]
     }
-    list $pins $gains
+    list $pins $gains $peaks
+}
+
+proc window_max {ts vs from to} {
+    set top -Inf
+    foreach t $ts v $vs {
+        if {$t >= $from && $t <= $to} { set top [expr {max($top, $v)}] }
+    }
+    return $top
 }
 
 # -----------------------------------------------------------------------------
@@ -116,9 +129,9 @@ proc check_levels {path pins gains} {
 # Compression point
 # -----------------------------------------------------------------------------
 
-# Returns {pin bound}.  Expansion is allowed, so the point is the first level
-# at or below G0 - 1 dB, interpolated against the level before it.  When no
-# level gets there, the last level's input is a lower bound.
+# Returns {pin bound k frac}.  Expansion is allowed, so the point is the
+# first level k at or below G0 - 1 dB, a share frac of the way from level
+# k - 1.  When no level gets there, the last level's input is a lower bound.
 proc compression_point {pins gains} {
     global compression
     set target [expr {[lindex $gains 0] - $compression}]
@@ -128,10 +141,19 @@ proc compression_point {pins gains} {
             set g0 [lindex $gains $k-1]
             set p0 [lindex $pins $k-1]
             set p1 [lindex $pins $k]
-            return [list [expr {$p0 + ($p1 - $p0)*($target - $g0)/($g1 - $g0)}] 0]
+            set frac [expr {($target - $g0)/($g1 - $g0)}]
+            return [list [expr {$p0 + ($p1 - $p0)*$frac}] 0 $k $frac]
         }
     }
-    list [lindex $pins end] 1
+    list [lindex $pins end] 1 [expr {[llength $pins] - 1}] 0.0
+}
+
+# collector peaks {q2 q3} at the point, between the same two levels
+proc peaks_at {peaks k frac} {
+    if {$k == 0 || $frac == 0.0} { return [lindex $peaks $k] }
+    lmap before [lindex $peaks $k-1] after [lindex $peaks $k] {
+        expr {$before + ($after - $before)*$frac}
+    }
 }
 
 # -----------------------------------------------------------------------------
@@ -155,16 +177,22 @@ rf::run compression {
 
     foreach range $ranges {
         set path [rf::datafile compression_$range.dat]
-        lassign [measure_levels $path $f0 $dwell $window] pins gains
+        lassign [measure_levels $path $f0 $dwell $window] pins gains peaks
         check_levels $path $pins $gains
-        lassign [compression_point $pins $gains] ip1db bound
+        lassign [compression_point $pins $gains] ip1db bound k frac
+        lassign [peaks_at $peaks $k $frac] vce_q2 vce_q3
         set gain0 [lindex $gains 0]
+        set gain_max [tcl::mathfunc::max {*}$gains]
 
         rf::figure ip1db_${range}_dbm    $ip1db
         rf::figure ip1db_${range}_bound  $bound
         rf::figure op1db_${range}_dbm    [expr {$ip1db + $gain0 - $compression}]
         rf::figure gain0_${range}_db     $gain0
-        rf::figure gain_max_${range}_db  [tcl::mathfunc::max {*}$gains]
+        rf::figure gain_max_${range}_db  $gain_max
+        rf::figure expansion_${range}_db [expr {$gain_max - $gain0}]
         rf::figure levels_${range}       [llength $gains]
+        rf::figure vce_q2_${range}_v     $vce_q2
+        rf::figure vce_q3_${range}_v     $vce_q3
+        rf::figure vce_peak_${range}_v   [expr {max($vce_q2, $vce_q3)}]
     }
 }

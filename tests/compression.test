@@ -85,7 +85,8 @@ proc cp::figures {result} {
     return $figs
 }
 
-# Tolerances by kind: point (ip1db, op1db) 0.05 dB, gain 0.01 dB, exact.
+# Tolerances by kind: point (ip1db, op1db) 0.05 dB, gain 0.01 dB, volt
+# 3 mV (the peak of a sampled tone), exact.
 # Returns the mismatches, "" when every figure is as expected.
 proc cp::check {figs expect} {
     set bad {}
@@ -97,6 +98,7 @@ proc cp::check {figs expect} {
         set got [dict get $figs $name]
         switch $kind {
             point   { set ok [expr {abs($got - $want) <= 0.05}] }
+            volt    { set ok [expr {abs($got - $want) <= 0.003}] }
             gain    { set ok [expr {abs($got - $want) <= 0.01}] }
             exact   { set ok [expr {$got == $want}] }
             default { error "kind $kind" }
@@ -168,36 +170,49 @@ proc cp::true_ip1db {model} {
 # first, and the 1 dB point by the script's own rule (linear in dB between
 # the two levels around the first fall to G0 - 1 dB).  With reference max
 # the fall is taken from the largest gain instead, a wrong rule that the
-# expansion case must catch.
-proc cp::expected {range model {reference gain0}} {
+# expansion case must catch.  The collector peaks are vdc + q b at each
+# level, b the output tone, taken between the same two levels.
+proc cp::expected {range model {reference gain0} {collectors {1.2 0.5 1.5}}} {
     variable levels
     variable pin0
     variable step
+    lassign $collectors vdc q2 q3
     set pins {}
     set gains {}
+    set tones {}
     for {set k 0} {$k < $levels} {incr k} {
         lappend pins [expr {$pin0 + $k*$step}]
         lappend gains [gain_at [lindex $pins end] $model]
+        lappend tones [expr {[emf [lindex $pins end]]/2.0*10.0**([lindex $gains end]/20.0)}]
     }
     set gain0 [lindex $gains 0]
     set top [tcl::mathfunc::max {*}$gains]
     set target [expr {($reference eq "max" ? $top : $gain0) - 1.0}]
     set ip1db [lindex $pins end]
+    set tone [lindex $tones end]
     set bound 1
     for {set k 1} {$k < $levels} {incr k} {
         set g1 [lindex $gains $k]
         if {$g1 <= $target} {
             set g0 [lindex $gains $k-1]
             set p0 [lindex $pins $k-1]
-            set ip1db [expr {$p0 + $step*($target - $g0)/($g1 - $g0)}]
+            set frac [expr {($target - $g0)/($g1 - $g0)}]
+            set ip1db [expr {$p0 + $step*$frac}]
+            set b0 [lindex $tones $k-1]
+            set tone [expr {$b0 + ([lindex $tones $k] - $b0)*$frac}]
             set bound 0
             break
         }
     }
+    set vce_q2 [expr {$vdc + $q2*$tone}]
+    set vce_q3 [expr {$vdc + $q3*$tone}]
     list ip1db_${range}_dbm point $ip1db ip1db_${range}_bound exact $bound \
         op1db_${range}_dbm point [expr {$ip1db + $gain0 - 1.0}] \
         gain0_${range}_db gain $gain0 gain_max_${range}_db gain $top \
-        levels_${range} exact $levels
+        expansion_${range}_db gain [expr {$top - $gain0}] \
+        levels_${range} exact $levels \
+        vce_q2_${range}_v volt $vce_q2 vce_q3_${range}_v volt $vce_q3 \
+        vce_peak_${range}_v volt [expr {max($vce_q2, $vce_q3)}]
 }
 
 proc cp::generator_options {model} {
@@ -252,7 +267,7 @@ cp::make $cp::dir_short low  -levels 6 {*}[cp::generator_options $cp::weak]
 
 test compression-names {compression.tcl prints its figures, high range first} -body {
     dict keys [cp::rapp_figures]
-} -result {ip1db_high_dbm ip1db_high_bound op1db_high_dbm gain0_high_db gain_max_high_db levels_high ip1db_low_dbm ip1db_low_bound op1db_low_dbm gain0_low_db gain_max_low_db levels_low}
+} -result {ip1db_high_dbm ip1db_high_bound op1db_high_dbm gain0_high_db gain_max_high_db expansion_high_db levels_high vce_q2_high_v vce_q3_high_v vce_peak_high_v ip1db_low_dbm ip1db_low_bound op1db_low_dbm gain0_low_db gain_max_low_db expansion_low_db levels_low vce_q2_low_v vce_q3_low_v vce_peak_low_v}
 
 # The hand answer interpolates between the exact gains at the 2 dB levels,
 # as the script does; the step leaves it 0.08 dB (strong) and 0.14 dB (weak)
@@ -306,6 +321,33 @@ test compression-expansion-discriminates {the expansion case moves a wrong rule 
     expr {abs($right - $wrong) > 0.2}
 } -result 1
 
+test compression-expansion-figure {the expansion case reads 0.47 dB of expansion, the plain one none} -body {
+    set dir [cp::folder expansion_figure]
+    cp::make $dir high {*}[cp::generator_options $cp::expand]
+    cp::copy $dir low $cp::good_low
+    set figs [cp::figures [cp::run $dir]]
+    set high [dict get $figs expansion_high_db]
+    set low  [dict get $figs expansion_low_db]
+    list [expr {abs($high - 0.47) < 0.02}] [expr {abs($low) < 0.01}]
+} -result {1 1}
+
+# Q2 swings more than Q3 here, so the peak of the range is Q2's.
+test compression-collector-order {the collector peak of the range is the greater of Q2 and Q3, in either order} -body {
+    set dir [cp::folder collectors]
+    cp::make $dir high -q2 1.5 -q3 0.5 {*}[cp::generator_options $cp::strong]
+    cp::make $dir low  -vdc 1.0 -q2 0.25 -q3 1.0 {*}[cp::generator_options $cp::weak]
+    cp::check [cp::figures [cp::run $dir]] [concat \
+        [cp::expected high $cp::strong gain0 {1.2 1.5 0.5}] \
+        [cp::expected low $cp::weak gain0 {1.0 0.25 1.0}]]
+} -result {}
+
+test compression-collector-missing {compression.tcl fails on a record without the collector voltages} -body {
+    set dir [cp::folder no_collectors]
+    cp::make $dir high -vce 0 {*}[cp::generator_options $cp::strong]
+    cp::copy $dir low $cp::good_low
+    cp::fails [cp::run $dir] {compression_high.dat: no column vce_q2}
+} -result {}
+
 test compression-never {no compression up to the last level: a lower bound, flagged} -body {
     set dir [cp::folder never]
     cp::make $dir high {*}[cp::generator_options $cp::linear]
@@ -316,7 +358,7 @@ test compression-never {no compression up to the last level: a lower bound, flag
 
 test compression-one-range {-ranges high prints the high range only} -body {
     dict keys [cp::figures [cp::run $cp::dir_rapp -ranges high]]
-} -result {ip1db_high_dbm ip1db_high_bound op1db_high_dbm gain0_high_db gain_max_high_db levels_high}
+} -result {ip1db_high_dbm ip1db_high_bound op1db_high_dbm gain0_high_db gain_max_high_db expansion_high_db levels_high vce_q2_high_v vce_q3_high_v vce_peak_high_v}
 
 # Five whole dwells and 0.7 ns of a sixth level, at 1 ns dwells measured
 # over 0.3 ns: the levels to -32 dBm are all small-signal.

@@ -12,7 +12,9 @@
 #
 # times a gain bump of height bump dB (Gaussian in input dBm, centred on
 # bumpat, standard deviation bumpwidth) for the expansion case.  A vsat of 0
-# turns compression off.
+# turns compression off.  The collector-emitter voltages of Q2 and Q3 are
+# vdc less q2 or q3 times the output tone, in the columns vce_q2 and vce_q3
+# unless vce is 0.
 
 # -----------------------------------------------------------------------------
 # Options
@@ -38,6 +40,10 @@ set defaults {
     -h3       0.3
     -h        0.6e-12
     -seed     1
+    -vdc      1.2
+    -q2       0.5
+    -q3       1.5
+    -vce      1
 }
 source [file join [file dirname [file normalize [info script]]] gen_options.tcl]
 generator_options cp_make.tcl $defaults $argv
@@ -96,7 +102,9 @@ lappend times $t
 proc field {x} { format %14.7e $x }
 
 set chan [open $file w]
-puts $chan [format " %-14s %-14s %-14s" time v(src) v(out)]
+set header [list time v(src) v(out)]
+if {$vce} { lappend header vce_q2 vce_q3 }
+puts $chan " [join [lmap name $header {format %-14s $name}] { }]"
 foreach t $times {
     set k [expr {min(int(floor($t/$dwell + 1e-9)), $count - 1)}]
     set b [lindex $amplitude $k]
@@ -106,6 +114,11 @@ foreach t $times {
     set lost [expr {[lindex $linear $k] - [lindex $amplitude $k]}]
     set src [expr {[lindex $emf $k]*cos($w*$t + $psrc)}]
     set out [expr {$b*cos($w*$t + $pout) + $dcout + $h3*$lost*cos(3.0*$w*$t + 3.0*$pout)}]
-    puts $chan " [field $t] [field $src] [field $out] "
+    set row [list $t $src $out]
+    if {$vce} {
+        set tone [expr {$b*cos($w*$t + $pout)}]
+        lappend row [expr {$vdc - $q2*$tone}] [expr {$vdc - $q3*$tone}]
+    }
+    puts $chan " [join [lmap x $row {field $x}] { }] "
 }
 close $chan
