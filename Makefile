@@ -7,7 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise power transient stability compression
 TCLSH   ?= tclsh
 
-.PHONY: all table test unit signoff pending clean
+CROSSED := fast_hot_low,fast_hbt_slow_passives,slow_hbt_fast_passives
+
+.PHONY: all table test unit signoff pending crossed clean
 
 all: test
 
@@ -43,6 +45,14 @@ signoff:
 pending:
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
+
+# -----------------------------------------------------------------------------
+# Crossed corners, outside CI
+# -----------------------------------------------------------------------------
+# Every bench once at each crossing of benches/crossed.toml, mismatch left out.
+crossed:
+	signoff sim benches/crossed.toml $(BENCHES) --corner $(CROSSED) --samples 0 -j 3 \
+	    --out build/signoff/crossed
 
 clean:
 	rm -rf build
