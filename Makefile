@@ -6,8 +6,9 @@ CONFIG  := signoff/ka_driver.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise power transient stability compression
 TCLSH   ?= tclsh
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2
 
-.PHONY: all table test unit signoff pending clean
+.PHONY: all table test unit signoff pending layout layout-png clean
 
 all: test
 
@@ -25,6 +26,18 @@ table:
 	    cat build/signoff/ka_driver.sim.$$bench/spec/table.md || status=1; \
 	done; \
 	exit $$status
+
+# -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+# The kit's PCells load only through KLAYOUT_PATH and only without -b.
+
+layout:
+	$(KLAYOUT) -r layout/ka_driver_core.py -rd out=build/gds
+
+layout-png: layout
+	$(KLAYOUT) -r layout/render.py -rd gds=build/gds/ka_driver_core.gds \
+	    -rd png=doc/ka_driver_core.png -rd width=900
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
