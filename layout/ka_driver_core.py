@@ -33,7 +33,7 @@ INVERTER = {"p": (24, 8), "n": (8, 4)}  # width in um, fingers
 # edge, rfout on the right edge and every other pin that meets a lumped
 # network on the top edge above its device. Each mirror row lies directly
 # under its stage, its switches below it and its decoupling MIM at the bottom.
-# Boxes are (x, y, width, height) in um; the script checks that the drawn
+# Boxes are (x, y, width, height) in um, and the script checks that the drawn
 # blocks fit theirs.
 
 CORE = (0, 0, 300, 170)
@@ -263,7 +263,7 @@ def to_rail(sheet, slot):
 
 
 def serpentine(sheet, slots):
-    """The RU string from the rail through slots; returns where it ends."""
+    """The RU string from the rail through slots, and the slot and head where it ends."""
     to_rail(sheet, slots[0])
     for step, (one, other) in enumerate(zip(slots, slots[1:])):
         top = step % 2 == 0
