@@ -245,7 +245,7 @@ def switch(width, fingers, across):
 # Mirror columns
 # -----------------------------------------------------------------------------
 # Every column holds one npn13G2 and six RU slots over it. A unit's R_BR is a
-# serpentine of RU from the iref rail to its base; unused slots are dummies,
+# serpentine of RU from the iref rail to its base. Unused slots are dummies,
 # shorted on Metal2 and tied to the rail so that LVS drops them.
 
 def slot_x(slot):
@@ -463,8 +463,8 @@ def bias():
 # -----------------------------------------------------------------------------
 # Core
 # -----------------------------------------------------------------------------
-# Only the bias block is drawn yet; the signal path waits for the resized
-# circuit. The core's bias pins take the names of the nets they join.
+# Only the bias block is drawn yet, because the signal path waits for the
+# resized circuit. The core's bias pins take the names of the nets they join.
 
 def fits(name, box):
     x, y, width, height = FLOORPLAN[name]
