@@ -6,8 +6,11 @@ CONFIG  := signoff/ka_driver.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise power transient stability compression
 TCLSH   ?= tclsh
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2
 
-.PHONY: all table test unit signoff pending step-sweep clean
+CROSSED := fast_hot_low,fast_hbt_slow_passives,slow_hbt_fast_passives
+
+.PHONY: all table test unit signoff pending crossed layout layout-png step-sweep clean
 
 all: test
 
@@ -27,6 +30,18 @@ table:
 	exit $$status
 
 # -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+# The kit's PCells load only through KLAYOUT_PATH and only without -b.
+
+layout:
+	$(KLAYOUT) -r layout/ka_driver_core.py -rd out=build/gds
+
+layout-png: layout
+	$(KLAYOUT) -r layout/render.py -rd gds=build/gds/ka_driver_core.gds \
+	    -rd png=doc/ka_driver_core.png -rd width=900
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 test: unit signoff pending
@@ -43,6 +58,14 @@ signoff:
 pending:
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
+
+# -----------------------------------------------------------------------------
+# Crossed corners, outside CI
+# -----------------------------------------------------------------------------
+# Every bench once at each crossing of benches/crossed.toml, mismatch left out.
+crossed:
+	signoff sim benches/crossed.toml $(BENCHES) --corner $(CROSSED) --samples 0 -j 3 \
+	    --out build/signoff/crossed
 
 # -----------------------------------------------------------------------------
 # Range step against the two mirror ratios, recorded in doc/step_sweep.csv
