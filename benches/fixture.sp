@@ -8,7 +8,7 @@
 * what the switched reference units do in the low range.
 
 .param iref1_27 = 1.25m
-.param iref2_27 = 0.71m
+.param iref2_27 = 0.475m
 .param iref3_27 = 1.9m
 .param ratio2   = 1
 .param ratio3   = 1

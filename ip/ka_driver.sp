@@ -35,8 +35,8 @@ xte3    e3    e3d    terminal_5ph
 xle1    e1d   gnd         inductor_q15 l=73p
 xin     b1x   cbp         input_match  lin=420p
 xis1    c1x   m1   vcc gnd interstage  lc=255p z0=87  deg=39 lb=600p
-xis2    c2x   m2   vcc gnd interstage  lc=350p z0=28  deg=19.6 lb=66p
-xout    c3w   c3x  vcc gnd output_match lco=289p z0=30 deg=7.9
+xis2    c2x   m2   vcc gnd interstage  lc=700p z0=29  deg=5.3 lb=720p
+xout    c3w   c3x  vcc gnd output_match lco=350p z0=28 deg=5.7
 
 * Emitter inductances of stages 2 and 3. They keep Q2 and Q3 in class A, so
 * each compresses at its bias current and not past vce_max.

@@ -13,7 +13,7 @@
 * Stage 1
 * -----------------------------------------------------------------------------
 xq1     c1     b1     e1     gnd  npn13G2 Nx=4                 $ 5 mA at 1.25 mA/Nx, near the noise optimum, headroom for -15 dBm
-xcin    rfin   b1x    cap_cmim w=9.00e-6  l=9.00e-6            $ 123 fF, series arm of the input L-match
+xcin    rfin   b1x    cap_cmim w=8.11e-6  l=8.11e-6            $ 100 fF, series arm of the input L-match
 xcbp    cbp    gnd    cap_cmim w=36.46e-6 l=36.46e-6           $ 2 pF, returns Lin to ground, 2.8 ohm at 28 GHz
 xrf1    c1     f1     gnd    rppd w=1e-6 l=2.35e-6             $ 674 ohm, light feedback; the noise figure allows no more
 xcf1    f1     b1     cap_cmim w=11.49e-6 l=11.49e-6           $ 200 fF, DC block of the feedback
@@ -23,8 +23,8 @@ xcf1    f1     b1     cap_cmim w=11.49e-6 l=11.49e-6           $ 200 fF, DC bloc
 * -----------------------------------------------------------------------------
 * C12 is small on purpose: the light coupling spends the chain's spare gain
 * ahead of Q2 and keeps Q2's base swing down.
-xq2a    c2     b2     e2     gnd  npn13G2 Nx=4                 $ half of 5.7 mA at 0.71 mA/Nx; the low density makes the gain follow the range current
-xq2b    c2     b2     e2     gnd  npn13G2 Nx=4                 $ second half, its own mismatch draw
+xq2a    c2     b2     e2     gnd  npn13G2 Nx=6                 $ half of 5.7 mA at 0.48 mA/Nx; the low density makes the gain follow the range current
+xq2b    c2     b2     e2     gnd  npn13G2 Nx=6                 $ second half, its own mismatch draw
 xc12    m1     b2x    cap_cmim w=7.61e-6  l=7.61e-6            $ 88 fF, light coupling into Q2, sets the gain ahead of Q2
 xrf2    c2     f2     gnd    rppd w=4e-6 l=1.56e-6             $ 119 ohm, holds the gain over corners and sets k
 xcf2    f2     b2     cap_cmim w=11.49e-6 l=11.49e-6           $ 200 fF, DC block of the feedback
@@ -34,11 +34,11 @@ xcf2    f2     b2     cap_cmim w=11.49e-6 l=11.49e-6           $ 200 fF, DC bloc
 * -----------------------------------------------------------------------------
 xq3a    c3     b3     e3     gnd  npn13G2 Nx=8                 $ half of 15.2 mA at 0.95 mA/Nx; 11.8 mA at -40 C sets the class-A limit on about 30 ohm
 xq3b    c3     b3     e3     gnd  npn13G2 Nx=8                 $ second half, a separate instance for the layout
-xc23    m2     b3x    cap_cmim w=14.67e-6 l=14.67e-6           $ 325 fF, raises the base resistance of Q3 toward Q2's load
-xrf3    c3     f3     gnd    rppd w=4e-6 l=2.10e-6             $ 154 ohm, holds the gain and the output match
+xc23    m2     b3x    cap_cmim w=6.53e-6  l=6.53e-6            $ 65 fF, raises the base resistance of Q3 toward Q2's load, and a little past it
+xrf3    c3     f3     gnd    rppd w=4e-6 l=1.59e-6             $ 121 ohm, holds the gain and the output match
 xcf3    f3     b3     cap_cmim w=11.49e-6 l=11.49e-6           $ 200 fF, DC block of the feedback
-xcout   c3x    rfout  cap_cmim w=29.04e-6 l=29.04e-6           $ 1.27 pF, DC block, 4.5 ohm at 28 GHz against the series line
-xcsh    rfout  gnd    cap_cmim w=8.35e-6  l=8.35e-6            $ 106 fF, shunt arm of the step-down output match
+xcout   c3x    rfout  cap_cmim w=25.31e-6 l=25.31e-6           $ 965 fF, DC block, 5.9 ohm at 28 GHz against the series line
+xcsh    rfout  gnd    cap_cmim w=11.57e-6 l=11.57e-6           $ 203 fF, shunt arm of the step-down output match
 
 * -----------------------------------------------------------------------------
 * Supply bypass
