@@ -34,8 +34,8 @@ destroy
 * Sweep of the two ratios
 * -----------------------------------------------------------------------------
 echo "ratio2 ratio3 ic2_ma ic3_ma gain28_db step265_db step28_db step315_db" > step_sweep.dat
-foreach r2 2 2.5 3 3.5 4 5
-  foreach r3 1.25 1.5 1.667 1.75 1.8 2 2.5
+foreach r2 2 3 4 5 6 7 8
+  foreach r3 1.5 1.8 2 2.5 3
     alterparam ratio2 = $r2
     alterparam ratio3 = $r3
     reset
