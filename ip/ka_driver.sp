@@ -38,8 +38,8 @@ xis1    c1x   m1   vcc gnd interstage  lc=255p z0=87  deg=39 lb=600p
 xis2    c2x   m2   vcc gnd interstage  lc=700p z0=29  deg=5.3 lb=720p
 xout    c3w   c3x  vcc gnd output_match lco=350p z0=28 deg=5.7
 
-* Emitter inductances of stages 2 and 3. They keep Q2 and Q3 in class A, so
-* each compresses at its bias current and not past vce_max.
+* Emitter inductances of stages 2 and 3. They keep Q2 and Q3 close to class A
+* in the high range, where the gain then compresses without expanding first.
 xle2    e2d   gnd         inductor_q15 l=24p        $ 4.2 ohm at 28 GHz, near 1/gm of Q2 in the high range
 xle3    e3d   gnd         inductor_q15 l=23p        $ 4 ohm at 28 GHz, about twice 1/gm of Q3
 
