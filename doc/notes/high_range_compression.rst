@@ -15,8 +15,11 @@ Cause
    runs at 1 mA, which compresses early at 85 C.
 
 Fix
-   None yet. Three attempts with the network and the feedback are recorded
-   under doc/attempts, and none gives the swing without losing the gain or
-   the noise figure. The stage 2 and stage 3 load lines are the next design
-   step. The project rows ip1db_high_transistors and ip1db_low_transistors
-   stay on the pending list.
+   Q2 is now two Nx = 6 devices at 5.7 mA, with a third of the first
+   circuit's series resistance and 0.48 mA/Nx. The spare gain is spent in
+   light couplings (C12 of 88 fF, C23 of 65 fF), 24 pH and 23 pH at the
+   emitters of Q2 and Q3 keep both close to class A, and the output match
+   gives Q3 about 20 ohm. The high range reads -15.7 to -18.6 dBm, worst at
+   slow_cold, and the low range -5.2 dBm or better (compression bench,
+   schematic). The low range now compresses late through class-AB action,
+   which the notes on the range step and on the collector peaks describe.
