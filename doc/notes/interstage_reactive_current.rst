@@ -17,8 +17,8 @@ Cause
 
 Fix
    The interstage is tuned near real at Q2's collector: 39 ohm with 260 ohm
-   of parallel reactance at 28 GHz and tt, from Lc2 = 700 pH and
-   Lb2 = 720 pH. The gain that the HBTs have to spare is spent in light
+   of parallel reactance at 28 GHz and tt (design harness, schematic), from
+   Lc2 = 700 pH and Lb2 = 720 pH. The gain that the HBTs have to spare is spent in light
    couplings instead (C12 of 88 fF, C23 of 65 fF), which cost Q2 no current.
    The high range now compresses at -15.7 to -18.6 dBm (compression bench,
    schematic).

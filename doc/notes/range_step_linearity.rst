@@ -4,7 +4,7 @@ Range step lost to the linearity fixes
 
 Failure
    The network variants that made the high range linear gave range steps
-   of only 3 to 4.5 dB with r2 = 3 to 5 and r3 = 1.7 to 1.8 (sparam,
+   of only 3 to 4.5 dB with r2 = 3 to 4.8 and r3 = 1.7 to 1.8 (sparam,
    design harness, schematic). On the chosen circuit the split r2 = 3,
    r3 = 1.8 gives 4.9 dB at tt (recorded step sweep).
 
