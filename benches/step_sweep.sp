@@ -9,9 +9,9 @@
 .include ip/ka_driver.sp
 .include benches/fixture.sp
 
-Vport1    in       0        dc 0 ac 1 portnum 1 z0 50
-Vport2    out      0        dc 0 ac 0 portnum 2 z0 50
-Vrange    rdrive   0        {vdd}
+Vport1    in       0        dc 0 ac 1 portnum 1 z0 50    $ 50 ohm source port
+Vport2    out      0        dc 0 ac 0 portnum 2 z0 50    $ 50 ohm load port
+Vrange    rdrive   0        {vdd}                        $ high range throughout the sweep
 
 .control
 option numdgt=7
