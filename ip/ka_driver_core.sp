@@ -46,7 +46,7 @@ xcsh    rfout  gnd    cap_cmim w=11.57e-6 l=11.57e-6           $ 203 fF, shunt a
 * The bench supply has up to 100 pH of wiring. The damped second capacitor
 * keeps the resonance of that wiring with the bypass below Q = 1.
 xcvcc   vcc    gnd    cap_cmim w=44.67e-6 l=44.67e-6           $ 3 pF, RF ground of every vcc return
-xrdamp  vcc    vdamp  gnd    rppd w=20e-6 l=0.4e-6             $ 8.7 ohm, near sqrt(100 pH / 3 pF)
+xrdamp  vcc    vdamp  gnd    rppd w=23e-6 l=0.5e-6             $ 8.7 ohm, near sqrt(100 pH / 3 pF); l at the PCell minimum
 xcdamp  vdamp  gnd    cap_cmim w=44.67e-6 l=44.67e-6           $ 3 pF, damping branch
 
 * -----------------------------------------------------------------------------
