@@ -131,3 +131,104 @@ at the corner that shows it. The table below gives the outcome.
        content of the output in the low interval of the round trip.
      - stability.unstable_nodes (row interstage_stability) and
        transient.spur_low_dbc (row low_range_spurs)
+
+3. Findings on the first landing
+================================
+
+The first landing was read from its netlists and from the corner runs of a
+clean-clone CI run, and the revised plan was then read once more from the
+specification and the model card. The table below gives each finding that
+bears on the circuit, its fix and the run that covers it. Figures are from
+``signoff run signoff/ka_driver.toml`` on the schematic, at the four locked
+corners, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - High-range input P1dB of -23.6 to -28.6 dBm against -20 dBm, with 7
+       to 11 dB more gain than the 14 dB row needs ahead of collectors that
+       swung 0.2 to 0.3 V at 1.14 V.
+     - high
+     - Stage 2 as two Nx = 6 devices at 5.7 mA with 24 pH of emitter
+       inductance, stage 3 as two Nx = 8 devices at 15.2 mA with 23 pH,
+       lighter coupling into Q2 (C12 88 fF), a step-down output match and
+       feedback resistors of about 120 ohm on both stages.
+     - Row ip1db_high_transistors met, -18.6 dBm at worst (slow_cold).
+       Gain at the slow_hot band edge 15.84 dB. Row collector_peak_high
+       (peak Vce of Q2 and Q3 at the 1 dB point, at most the model card's
+       vce_max of 1.6 V) reads 1.66 V at fast_cold and stays open.
+   * - L2
+     - The low range took its whole step from stage 2 at 1 mA, so it was
+       less linear than the high range, expanded by 3.3 dB at fast_cold
+       and tilted across the band.
+     - high
+     - The step is shared as r2 = 6 (1 fixed and 5 switched units) and
+       r3 = 2.5 (2 fixed and 3 switched units), taken from the range-step
+       sweep (``make step-sweep``, doc/step_sweep.csv). The step is printed
+       at both band edges.
+     - Row ip1db_low_transistors met, -5.3 dBm at worst (slow_hot). Step
+       9.10 to 9.88 dB at 28 GHz, 9.75 dB at 26.5 GHz and 8.42 dB at
+       31.5 GHz at tt. Row expansion_high met (0 dB). Row expansion_low
+       reads 4.15 dB at fast_cold and stays open, with its attempts
+       recorded.
+   * - L3
+     - S11 margins were taken with estimated wire loads of 3 to 5 fF a
+       node, and the drawn core adds more at b1x and b1.
+     - medium
+     - At least 1.5 dB of S11 margin on the schematic before drawing.
+     - Schematic: s11_high -9.95 dB and s11_low -11.45 dB at slow_cold
+       (1.95 and 3.45 dB of margin). The extracted figures are in the
+       README's results table.
+   * - L4
+     - The power bench charged the reference currents at the pin voltage.
+     - low
+     - The reference currents are charged at the supply voltage.
+     - power.pdc_mw, 34.8 mW at tt.
+   * - L5
+     - The S-parameter script looked up column names case-sensitively.
+     - low
+     - Names are matched without regard to case.
+     - Test cases sparam-names-lower and sparam-names-upper.
+   * - L6
+     - The S-parameter test cases were skipped, not failed, without
+       ngspice.
+     - low
+     - The test suite stops with a failure at its start when ngspice is
+       missing.
+     - tests/all.tcl, run by ``make unit``.
+   * - P1
+     - A split near r2 = r3 = 2.5 gives too small a step.
+     - high
+     - Ratios from the recorded sweep. At tt it gives 3.9 dB at r2 = 2 and
+       5.8 dB at r2 = 3 with r3 = 2.5, and 10.0 dB at the chosen r2 = 6.
+     - Rows range_step (9.10 dB at worst, slow_hot) and
+       range_step_mismatch over 30 samples (9.08 dB at worst).
+   * - P2
+     - Stage 3 at r3 = 2.5 was expected to fall short of the low range's
+       output at fast_cold, so the plan bounded r3 near 1.8.
+     - high
+     - Stage 3 was raised to 15.2 mA in the high range, so the low range
+       keeps 6.1 mA at tt, and r3 = 2.5 is kept. The bases are fed from
+       low-impedance mirrors, so the average current rises with the drive.
+     - Row ip1db_low_transistors met at every corner. The price is the
+       class-AB expansion of row expansion_low and the collector peaks of
+       row collector_peak_low (2.23 V at fast_cold), both open.
+   * - P3
+     - +2 dBm on 40 ohm needs more stage-3 current than PTAT leaves at
+       -40 C, and the collector then peaks above vce_max, near the 40 mW
+       limit.
+     - medium
+     - Stage 3 at 15.2 mA with a step-down output match to about 20 ohm.
+       The references of stages 2 and 3 were cut from 1.25 and 3 mA to
+       0.475 and 1.9 mA to pay for it.
+     - power.pdc_mw 34.8 mW at tt. Rows collector_peak_high (1.66 V) and
+       collector_peak_low (2.23 V), both at fast_cold, stay open. No
+       reason for a higher safe value is claimed, because the model is
+       not fitted above vce_max.
