@@ -4,12 +4,14 @@
 * The supply comes through 100 pH and 0.2 ohm, the greatest supply impedance
 * the pin table allows, so that feedback through vcc shows in every figure.
 * Each reference is PTAT, sourced into its pin with 1 Mohm and 0.1 pF beside it.
+* iref3 is 2.0 mA rather than 1.9 mA because the 0.47 ohm loss of the 40 pH
+* Le3 also drops at DC, and Q3 would lose 5 % of its current.
 * The range-step sweep divides iref2 and iref3 by ratio2 and ratio3, which is
 * what the switched reference units do in the low range.
 
 .param iref1_27 = 1.25m
 .param iref2_27 = 0.475m
-.param iref3_27 = 1.9m
+.param iref3_27 = 2.0m
 .param ratio2   = 1
 .param ratio3   = 1
 

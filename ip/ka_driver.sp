@@ -40,8 +40,11 @@ xout    c3w   c3x  vcc gnd output_match lco=350p z0=28 deg=5.7  $ with Csh, abou
 
 * Emitter inductances of stages 2 and 3. They keep Q2 and Q3 close to class A
 * in the high range, where the gain then compresses without expanding first.
-xle2    e2d   gnd         inductor_q15 l=24p        $ 4.2 ohm at 28 GHz, near 1/gm of Q2 in the high range
-xle3    e3d   gnd         inductor_q15 l=23p        $ 4 ohm at 28 GHz, about twice 1/gm of Q3
+* Q3 takes the larger one, so that its gain does not ride on its class-AB
+* current and the chain loses 1 dB before the collectors pass 1.6 V at 1.26 V
+* and -40 C. That raises the range step, and Le2 brings it back to centre.
+xle2    e2d   gnd         inductor_q15 l=30p        $ 5.3 ohm at 28 GHz, near 1/gm of Q2 in the high range; more costs S11 margin
+xle3    e3d   gnd         inductor_q15 l=40p        $ 7 ohm at 28 GHz, about four times 1/gm of Q3
 
 * -----------------------------------------------------------------------------
 * Wire loads, estimates until the core is drawn and extracted
