@@ -4,10 +4,13 @@ Input compression of the high range, transistors
 
 The project row ip1db_high_transistors holds the compression bench to the
 specification's -20 dBm at every corner. The first circuit read -25.9 dBm at
-tt and -28.6 dBm at fast_cold. The current circuit reads -15.7 to -18.6 dBm
+tt and -28.6 dBm at fast_cold. The current circuit reads -16.0 to -19.2 dBm
 (compression bench, schematic, worst at slow_cold), so the row is met. The
 records below are the attempts that led there, with the rows they moved
 (expansion, collector peaks and range step) beside the compression point.
+After them, Le3 was raised from 23 to 40 pH and Le2 from 24 to 30 pH for the
+collector peak of the high range, which took 0.6 dB from slow_cold (see the
+attempts on the collector peak of the high range).
 
 1. Analysis
 ===========
@@ -106,8 +109,8 @@ with a 2 or 3 ps step, at fast_cold unless stated. All are on the schematic.
 3. Next step
 ============
 
-The high range has its least margin at slow_cold (-18.6 dBm), and at
-fast_cold its collector peak sits 0.06 V over vce_max. The low range keeps Q2 at
+The high range has its least margin at slow_cold (-19.2 dBm since Le3 is
+40 pH). The low range keeps Q2 at
 0.75 to 1.15 mA, where it acts class AB, and that range's expansion and
 collector peaks remain open. A bias feed that is stiff in current for Q2 in
 the low range, or a step taken from another mechanism than the stage current,

@@ -22,8 +22,9 @@ Fix
    to class A in the high range, and the output match gives Q3 about 20 ohm.
    The high range shows no expansion, and its collector peaks read 1.36 to
    1.54 V at tt, slow_hot and slow_cold and 1.66 V at fast_cold (compression
-   bench, schematic), so fast_cold is still 0.06 V over. In the low range
-   Q2 runs at 0.75 mA and Q3 at 4.7 to 4.8 mA at -40 C, where the emitter
-   inductances degenerate little. That range keeps its class-AB peaks (1.62
-   to 2.24 V) and its expansion (0.48 to 4.1 dB), and both project rows stay
-   open.
+   bench, schematic), so fast_cold is still 0.06 V over. A later change to
+   Le2 and Le3 closes that corner (see the note on the high-range collector peak at
+   fast_cold). In the low range Q2 runs at 0.75 mA and Q3 at 4.7 to 4.8 mA
+   at -40 C, where the emitter inductances degenerate little. That range
+   keeps its class-AB peaks (1.62 to 2.24 V) and its expansion (0.48 to
+   4.1 dB), and both project rows stay open.
