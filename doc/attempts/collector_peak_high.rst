@@ -26,8 +26,9 @@ average current of Q3 rose from 11.8 to 15.2 mA and that of Q2 from 4.5 to
 current, that rise holds the gain of the chain up. A stage whose gain rests
 on its emitter feedback instead loses gain as its fundamental current
 compresses, so the chain gets to 1 dB at a lower output power and a smaller
-swing. Gain that a later stage gains this way costs the input P1dB of the
-high range at slow_cold (-18.6 dBm before these attempts, against the
+swing. In these runs a larger emitter inductance at Q3 also raised the
+small-signal gain at 28 GHz, and that gain costs the input P1dB of the high
+range at slow_cold (-18.6 dBm before these attempts, against the
 specification's -20 dBm).
 
 2. Attempts
@@ -64,7 +65,7 @@ between levels as the bench does.
        Gain at slow_hot 14.10 dB, step 8.01 dB at slow_hot, S11 high
        -9.68 dB at slow_cold.
      - Not adopted. The row is met, but the gain and the step keep only
-       0.1 dB and 0.01 dB of margin and S11 keeps less than 1.5 dB.
+       0.1 dB and 0.01 dB of margin.
    * - 2
      - Lb1 600 to 450 pH, less drive into Q2.
      - harness
