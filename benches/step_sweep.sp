@@ -31,6 +31,23 @@ set high315 = "$&gain315"
 destroy
 
 * -----------------------------------------------------------------------------
+* Low range, switched units
+* -----------------------------------------------------------------------------
+* Taken ahead of the sweep, because a sweep point whose operating point fails
+* leaves no solution for the runs after it.
+alter vrange dc = 0
+sp lin 21 26.5e9 31.5e9
+let gain    = db(S_2_1)
+let step265 = $high265 - gain[0]
+let step28  = $high28  - gain[6]
+let step315 = $high315 - gain[20]
+echo "step265_db = $&step265"
+echo "step28_db = $&step28"
+echo "step315_db = $&step315"
+destroy
+alter vrange dc = $range_high
+
+* -----------------------------------------------------------------------------
 * Sweep of the two ratios
 * -----------------------------------------------------------------------------
 echo "ratio2 ratio3 ic2_ma ic3_ma gain28_db step265_db step28_db step315_db" > step_sweep.dat
@@ -55,22 +72,6 @@ foreach r2 2 3 4 5 6 7 8
   end
 end
 
-* -----------------------------------------------------------------------------
-* Low range, switched units
-* -----------------------------------------------------------------------------
-alterparam ratio2 = 1
-alterparam ratio3 = 1
-reset
-alter vrange dc = 0
-sp lin 21 26.5e9 31.5e9
-let gain    = db(S_2_1)
-let step265 = $high265 - gain[0]
-let step28  = $high28  - gain[6]
-let step315 = $high315 - gain[20]
-echo "step265_db = $&step265"
-echo "step28_db = $&step28"
-echo "step315_db = $&step315"
-alter vrange dc = $range_high
 .endc
 
 .end
