@@ -9,17 +9,23 @@ import os
 import pya
 
 # -----------------------------------------------------------------------------
-# Bias mirrors
+# Rows
 # -----------------------------------------------------------------------------
-# Counts of the ka_driver_bias subcircuit. feed is the number of RU in series
-# in each unit's R_BR, base the (series, parallel) RU of the stage's R_B, and
-# switch the sg13_lv_nmos emitter switch of every switched unit (total width
-# in um, fingers). across is how many piece columns a switch spreads over.
+# One row for each stage, in signal order from rfin to rfout. order names the
+# columns from left to right: D dummy, B base feed, Q stage HBTs, F fixed and
+# S switched reference unit. feed is the number of RU in series in each
+# unit's R_BR, base the (series, parallel) RU of the stage's R_B, and switch
+# the sg13_lv_nmos emitter switch of every switched unit (total width in um,
+# fingers). across is how many columns a switch spreads over.
+#
+# In stage 2 the first moments of the five switched units and the fixed unit
+# about the row are equal (three at 1, 2 and 3 columns on one side, two at 2
+# and 4 on the other), which a single row of six units cannot give.
 
-#           stage  fixed  switched  feed  base    switch     across
-MIRRORS = [(1,     1,     0,        2,    (1, 2), None,      1),
-           (2,     1,     4,        4,    (1, 1), (360, 36), 1),
-           (3,     3,     1,        6,    (1, 2), (960, 96), 4)]
+#        stage  order            feed  base    switch     across  Nx  HBTs
+ROWS = [(1,     "DBQFD",         2,    (1, 2), None,      1,      4,  1),
+        (2,     "DBQSSSFDSDSD",  3,    (1, 4), (120, 12), 1,      6,  2),
+        (3,     "DBQSFSFSD",     4,    (1, 4), (480, 48), 2,      8,  2)]
 
 RU       = {"w": "1u", "l": "7.51u"}
 NPN      = {"Nx": 1}
@@ -27,28 +33,42 @@ DECOUPLE = 40.0                         # side of each reference MIM, um
 INVERTER = {"p": (24, 8), "n": (8, 4)}  # width in um, fingers
 
 # -----------------------------------------------------------------------------
-# Floorplan of the whole core
+# Signal path and supply bypass
 # -----------------------------------------------------------------------------
-# The signal path runs left to right along the top, with rfin on the left
-# edge, rfout on the right edge and every other pin that meets a lumped
-# network on the top edge above its device. Each mirror row lies directly
-# under its stage, its switches below it and its decoupling MIM at the bottom.
-# Boxes are (x, y, width, height) in um, and the script checks that the drawn
-# blocks fit theirs.
+# MIM sides in um, and the feedback rppd of each stage.
 
-CORE = (0, 0, 300, 170)
+#           stage  rppd w  rppd l  Cf side
+FEEDBACK = {1:     ("1u",  "2.35u", 11.49),
+            2:     ("4u",  "1.56u", 11.49),
+            3:     ("4u",  "1.59u", 11.49)}
 
-#            block      x     y     width  height
-FLOORPLAN = {"input":  (0,    115,  60,    55),
-             "stage1": (60,   115,  50,    55),
-             "stage2": (110,  115,  60,    55),
-             "stage3": (170,  115,  80,    55),
-             "output": (250,  115,  50,    55),
-             "supply": (0,    0,    60,    115),
-             "bias":   (60,   0,    190,   115),
-             "straps": (250,  0,    50,    115)}
+COUPLING = {2: 7.61, 3: 6.53}           # C12 ahead of stage 2, C23 ahead of stage 3
+CIN      = 8.11
+CBP      = 36.46
+COUT     = 25.31
+CSH      = 11.57
+CVCC     = 44.67                        # Cvcc and Cdamp
+RDAMP    = {"w": "23u", "l": "0.5u"}
 
-BIAS_ROW = 95                # height of the mirror rows' npn13G2 centres in the core
+# -----------------------------------------------------------------------------
+# Floorplan
+# -----------------------------------------------------------------------------
+# All rows share one centre line (y = 0) of their npn13G2. The signal path
+# runs along it from rfin on the left edge to rfout on the right edge, and
+# every pin that meets a lumped network leaves on the top edge above its
+# device. The supply bypass is a column at the left end under Cin, and the
+# reference MIMs lie under their rows. iref1 to iref3, gnd and range leave on
+# the bottom edge, vcc on the left edge.
+
+TOP      = 30.5              # top edge of the core
+CF_Y     = 17.6              # lower edge of the feedback and coupling MIMs
+RF_Y     = 17.6
+VB_PAD   = (15.2, 16.84)     # where a base feed meets its coupling MIM
+GAP      = 4.0               # between the two HBTs of a stage
+NPN_HALF = 3.35              # npn13G2 outline beyond its outer emitters
+NPN_STEP = 1.85              # emitter pitch of npn13G2
+RING     = 0.6               # Metal5 plate of a cmim beyond its MIM
+EDGE_GAP = 1.0
 
 # -----------------------------------------------------------------------------
 # Layers and rules
@@ -72,7 +92,7 @@ CUTS = {"m1": ("v1",  0.19, 0.29,  0.05),
 # -----------------------------------------------------------------------------
 # Mirror row geometry
 # -----------------------------------------------------------------------------
-# y is measured from the centre of the npn13G2 row.
+# y is measured from the centre line of the rows.
 
 COLUMN      = 8.16           # six RU slots
 SLOTS       = 6
@@ -94,7 +114,7 @@ FINGER      = 0.51
 MIM_X       = -4.4
 MIM_GAP     = 1.5
 ROW_GAP     = 3.0
-INVERTER_X  = -14.0          # from the right end of mirror 1
+INVERTER_X  = -10.0          # from the right end of row 1
 INVERTER_Y  = -10.6
 
 # -----------------------------------------------------------------------------
@@ -130,16 +150,22 @@ class Sheet:
     def label(self, layer, text, x, y):
         self.cell.shapes(layout.layer(LAYERS[layer][0], LABEL)).insert(pya.Text(text, um(x), um(y)))
 
-    def put(self, cell, x, y):
-        self.cell.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(um(x), um(y))))
+    def put(self, cell, x, y, mirror=False):
+        turn = pya.Trans.M90 if mirror else pya.Trans.R0
+        self.cell.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(turn, um(x), um(y))))
 
-    def device(self, name, params, x, y):
+    def device(self, name, params, x, y, mirror=False):
         key = (name, tuple(sorted(params.items())))
         if key not in devices:
             devices[key] = layout.create_cell(name, "SG13_dev", params)
             if devices[key] is None:
                 raise RuntimeError(f"library SG13_dev has no PCell {name}; check KLAYOUT_PATH and run without -b")
-        self.put(devices[key], x, y)
+        self.put(devices[key], x, y, mirror)
+
+    def mim(self, side, x, y):
+        """A cmim whose Metal5 plate has its lower left corner at (x, y); gives the MIM box."""
+        self.device("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x + RING, y + RING)
+        return x + RING, y + RING, x + RING + side, y + RING + side
 
     def stack(self, lower, upper, x1, y1, x2, y2):
         first, last = METALS.index(lower), METALS.index(upper)
@@ -150,8 +176,8 @@ class Sheet:
             pitch = size + space
             columns = max(1, int((abs(x2 - x1) - 2 * margin + space) / pitch + 1e-6))
             rows = max(1, int((abs(y2 - y1) - 2 * margin + space) / pitch + 1e-6))
-            x0 = (x1 + x2 - columns * pitch + space) / 2
-            y0 = (y1 + y2 - rows * pitch + space) / 2
+            x0 = round((x1 + x2 - columns * pitch + space) / 0.01) * 0.005
+            y0 = round((y1 + y2 - rows * pitch + space) / 0.01) * 0.005
             for column in range(columns):
                 for row in range(rows):
                     x, y = x0 + column * pitch, y0 + row * pitch
@@ -349,59 +375,127 @@ def column(kind, feed=0, base=(1, 1)):
 
 
 # -----------------------------------------------------------------------------
+# Stage HBTs
+# -----------------------------------------------------------------------------
+# Two HBTs of a stage are mirror images about the gap between them, where
+# their strips join and rise to the top edge: base on Metal4, emitter on
+# Metal3, collector on Metal2. Cf sits over the left HBT and Rf to the right
+# of the straps. A single HBT has the gap on its right.
+
+def stage_block(stage, nx, count):
+    sheet = Sheet(f"stage{stage}")
+    span = (nx - 1) * NPN_STEP
+    params = {"Nx": nx}
+    outline = span + 2 * NPN_HALF
+    sheet.device("npn13G2", params, span + NPN_HALF if count == 2 else NPN_HALF, 0, count == 2)
+    gap = outline + GAP / 2
+    outlines = [(0, outline)]
+    if count == 2:
+        sheet.device("npn13G2", params, gap + GAP / 2 + NPN_HALF, 0)
+        outlines.append((gap + GAP / 2, gap + GAP / 2 + outline))
+        width = gap + GAP / 2 + outline
+    else:
+        width = gap + 7.6
+    for left, right in outlines:
+        sheet.device("ptap1", {"w": f"{right - left - 0.6:.2f}u", "l": "1u"}, left + 0.3, PLANE_TIE)
+    sheet.box("m1", 0, RAIL[0], width, RAIL[1])
+
+    # emitter
+    sheet.box("m2", gap - 4.5, -0.785, gap + 4.5, 0.77)
+    sheet.stack("m2", "m3", gap - 0.9, -0.785, gap + 0.9, 0.77)
+    sheet.box("m3", gap - 0.9, -0.785, gap + 0.9, TOP)
+
+    # collector
+    sheet.box("m1", gap - 4.5, 1.02, gap + 4.5, 1.46)
+    sheet.stack("m1", "m2", gap + 1.4, 1.02, gap + 2.8, 2.4)
+    sheet.box("m2", gap + 1.4, 1.02, gap + 2.8, TOP)
+
+    # base
+    sheet.box("m1", gap - 4.5, -1.26, gap + 4.5, -1.02)
+    sheet.box("m1", gap - 2.8, -3.0, gap - 1.4, -1.02)
+    sheet.stack("m1", "m4", gap - 2.8, -3.0, gap - 1.4, -1.6)
+    sheet.box("m4", gap - 2.8, -3.0, gap - 1.4, TOP)
+
+    # Cf, base plate on the base strap
+    rf_w, rf_l, side = FEEDBACK[stage]
+    cf = sheet.mim(side, gap - 1.4 - side - 2 * RING, CF_Y - RING)
+    sheet.stack("m4", "m5", gap - 2.8, VB_PAD[0], gap - 1.4, CF_Y - RING + 0.1)
+
+    # Rf from the collector strap, its far head up to the top plate of Cf
+    width_rf, length_rf = float(rf_w[:-1]), float(rf_l[:-1])
+    x = gap + 3.4
+    sheet.device("rppd", {"w": rf_w, "l": rf_l}, x, RF_Y)
+    sheet.box("m1", gap + 1.4, RF_Y - 0.7, x + width_rf - 0.02, RF_Y - 0.13)
+    sheet.stack("m1", "m2", gap + 1.4, RF_Y - 0.7, gap + 2.8, RF_Y - 0.13)
+    head_y = RF_Y + length_rf + 0.13
+    sheet.box("m1", x + 0.02, head_y, x + width_rf + 2.3, head_y + 0.3)
+    sheet.stack("m1", "tm1", x + width_rf + 0.5, head_y, x + width_rf + 2.3, head_y + 1.8)
+    sheet.box("tm1", cf[2] - 1.0, head_y, x + width_rf + 2.3, head_y + 1.8)
+    assert x + width_rf + 2.3 <= width, f"Rf of stage {stage} outside its block"
+    assert cf[0] - RING >= 0, f"Cf of stage {stage} outside its block"
+    return sheet.cell, width, {f"b{stage}": ("m4", gap - 2.1), f"e{stage}": ("m3", gap),
+                               f"c{stage}": ("m2", gap + 2.1)}
+
+
+# -----------------------------------------------------------------------------
 # Mirror row
 # -----------------------------------------------------------------------------
-# Switched units are spread evenly among the fixed ones and symmetric about
-# the centre where the counts allow. Dummy columns close both ends, and the
-# base feed sits at the end that faces the stage output.
+# Columns and the stage block side by side at the row's origin. The iref
+# rail rises to TopMetal1 and the ground plane to Metal5 at the left end,
+# where the reference MIM below is hung from them.
 
-def interleave(fixed, switched):
-    count = fixed + switched
-    fewer, more = ("fixed", "switched") if fixed <= switched else ("switched", "fixed")
-    number = min(fixed, switched)
-    order = [more] * count
-    for index in range(number):
-        order[round((index + 0.5) * count / number - 0.5)] = fewer
-    return order
+def row(sheet, origin, stage, order, feed, base, switch_size, across, nx, count):
+    cells = {"D": column("dummy"), "B": column("base", 0, base), "F": column("fixed", feed),
+             "S": column("switched", feed)}
+    block, block_width, straps = stage_block(stage, nx, count)
+    x, places = origin, []
+    for kind in order:
+        places.append(x)
+        if kind == "Q":
+            sheet.put(block, x, 0)
+            straps = {name: (metal, x + offset) for name, (metal, offset) in straps.items()}
+            x += block_width
+        else:
+            sheet.put(cells[kind], x, 0)
+            x += COLUMN
+    end = x
 
-
-def mirror(stage, fixed, switched, feed, base, switch_size, across):
-    sheet = Sheet(f"mirror{stage}")
-    order = ["dummy"] + interleave(fixed, switched) + ["base", "dummy"]
-    cells = {kind: column(kind, feed * (kind in ("fixed", "switched")), base if kind == "base" else (1, 1))
-             for kind in set(order)}
-    for index, kind in enumerate(order):
-        sheet.put(cells[kind], index * COLUMN, 0)
-    width = len(order) * COLUMN
     lowest = RANGEB[0]
     if switch_size:
-        block, lowest = switch(*switch_size, across)
-        for index, kind in enumerate(order):
-            if kind == "switched":
-                sheet.put(block, (index - (across - 1) // 2) * COLUMN, 0)
-        spans = [index - (across - 1) // 2 for index, kind in enumerate(order) if kind == "switched"]
-        assert all(0 <= one and one + across <= len(order) for one in spans), "switch outside its row"
-        assert all(b - a >= across for a, b in zip(spans, spans[1:])), "switches overlap"
+        piece, lowest = switch(*switch_size, across)
+        taken = []
+        for kind, place in zip(order, places):
+            if kind == "S":
+                start = place - (across - 1) // 2 * COLUMN
+                assert origin <= start and start + across * COLUMN <= end, "switch outside its row"
+                assert all(abs(start - other) >= across * COLUMN - 1e-6 for other in taken), "switches overlap"
+                taken.append(start)
+                sheet.put(piece, start, 0)
 
-    # iref rail up to TopMetal1, ground plane down to Metal5, both to the MIM below
-    sheet.box("m1", -2.4, RAIL[0], 0.1, RAIL[1])
-    sheet.stack("m1", "tm1", -2.4, RAIL[0] - 0.6, -0.6, RAIL[1] + 0.6)
-    sheet.stack("m2", "m5", -5.0, PLANE[0], -3.0, PLANE[1])
+    sheet.box("m1", origin - 2.4, RAIL[0], origin + 0.1, RAIL[1])
+    sheet.stack("m1", "tm1", origin - 2.4, RAIL[0] - 0.6, origin - 0.6, RAIL[1] + 0.6)
+    sheet.stack("m2", "m5", origin - 5.0, PLANE[0], origin - 3.0, PLANE[1])
     used = centred(base[0] * base[1])
-    vb = order.index("base") * COLUMN + (slot_x(used[0]) + slot_x(used[-1]) + 1.0) / 2
-    return sheet.cell, width, lowest, vb
+    vb = places[order.index("B")] + (slot_x(used[0]) + slot_x(used[-1]) + 1.0) / 2
+    sheet.box("m2", vb - 0.8, VB_BAR[0], vb + 0.8, VB_PAD[1])
+    return end, lowest, vb, straps
 
 
-def decoupling(sheet, x, top):
-    """The reference MIM of a row whose origin is x, hung from its leads."""
-    sheet.device("cmim", {"w": f"{DECOUPLE:g}u", "l": f"{DECOUPLE:g}u"}, x + MIM_X, top - DECOUPLE)
+def decoupling(sheet, x, top, bottom, stage):
+    """The reference MIM of a row whose origin is x, hung from its leads, and the iref pin under it."""
+    plate = sheet.mim(DECOUPLE, x + MIM_X - RING, top - DECOUPLE - RING)
     sheet.box("tm1", x - 2.4, top - 0.5, x - 0.6, RAIL[1] + 0.6)
     sheet.box("m5", x - 5.0, top, x - 3.0, PLANE[1])
+    sheet.box("tm1", x - 2.4, bottom, x - 0.6, plate[1] + 0.5)
+    sheet.label("tm1", f"iref{stage}", x - 1.5, bottom + 0.3)
+    return plate
 
 
 # -----------------------------------------------------------------------------
 # Range inverter
 # -----------------------------------------------------------------------------
+# range comes in on the left of the n piece's gate bar, rangeb leaves on
+# Metal2 up to its rail, and vcc is the p piece's ntap bar.
 
 def inverter():
     sheet = Sheet("range_inverter")
@@ -416,6 +510,8 @@ def inverter():
     sheet.box("m1", n_size - 0.5, n_height + 0.25, n_size + 0.56, n_height + 0.51)
     sheet.box("m1", n_size + 0.26, n_height + 0.25, n_size + 0.56, p_height + 0.51)
     sheet.box("m1", n_size + 0.26, p_height + 0.25, p_x + 0.3, p_height + 0.51)
+    sheet.box("m1", -3.0, n_height - 0.1, -0.7, n_height + 0.51)
+    sheet.stack("m1", "m3", -3.0, n_height - 0.1, -1.6, n_height + 0.51)
 
     # drains, rangeb up to the rail
     sheet.box("m2", n_size - 0.1, 0.3, p_x + 0.1, min(n_height, p_height) - 0.3)
@@ -426,65 +522,139 @@ def inverter():
     sheet.box("m1", -1.1, -1.5, 0.1, -0.7)
     sheet.stack("m1", "m2", -1.1, -1.5, -0.5, -0.7)
     sheet.box("m2", -1.1, -1.5, -0.5, PLANE[0] + 0.5 - INVERTER_Y)
-    return sheet.cell, n_size + 0.41, p_height + 0.38, p_x + 1.0, -1.5
+
+    # vcc down to Metal4
+    sheet.stack("m1", "m4", p_x + 0.5, -1.9, p_x + 3.9, -1.1)
+    return sheet.cell, (-3.0, -1.6, n_height - 0.1), (p_x + 0.5, -1.9, -1.1)
 
 
 # -----------------------------------------------------------------------------
-# Bias block
+# Input and supply column
 # -----------------------------------------------------------------------------
+# Cin in the top left corner, under it Cvcc, Rdamp and Cdamp. The plates of
+# Cvcc and Cdamp are joined on Metal5 at the right, away from the Rdamp leads.
 
-def bias():
-    sheet = Sheet("ka_driver_bias")
-    rows = [(stage, *mirror(stage, *row)) for stage, *row in MIRRORS]
-    top = min([INVERTER_Y - 2.3] + [lowest for *_, lowest, _ in rows]) - MIM_GAP - 0.6
-    x, origins = 0.0, []
-    for stage, cell, width, lowest, vb in rows:
-        origin = x - MIM_X + 0.6
-        sheet.put(cell, origin, 0)
-        decoupling(sheet, origin, top)
-        sheet.label("m1", f"iref{stage}", origin - 1.5, (RAIL[0] + RAIL[1]) / 2)
-        sheet.label("m2", f"vb{stage}", origin + vb, (VB_BAR[0] + VB_BAR[1]) / 2)
-        origins.append((origin, width))
-        x = origin + max(width, MIM_X + DECOUPLE + 0.6) + ROW_GAP
+def supply_column(sheet):
+    cin = sheet.mim(CIN, 0, TOP - CIN - 2 * RING)
+    sheet.box("tm1", 0, cin[1] + 1.0, cin[0] + 2.0, cin[1] + 2.8)
+    sheet.label("tm1", "rfin", 0.3, cin[1] + 1.9)
+    sheet.label("m5", "b1x", (cin[0] + cin[2]) / 2, TOP - 0.3)
 
-    # ground plane and rangeb rail under all rows
-    first, (last, width) = origins[0][0], origins[-1]
-    sheet.stack("m1", "m2", first - 5.0, PLANE[0], last + width, PLANE[1])
-    sheet.label("m1", "gnd", first - 4.0, (PLANE[0] + PLANE[1]) / 2)
-    cell, range_x, range_y, vcc_x, vcc_y = inverter()
-    inverter_x = origins[0][0] + origins[0][1] + INVERTER_X
-    sheet.put(cell, inverter_x, INVERTER_Y)
-    sheet.box("m1", inverter_x, RANGEB[0], last + width, RANGEB[1])
-    sheet.label("m1", "range", inverter_x + range_x, INVERTER_Y + range_y)
-    sheet.label("m1", "vcc", inverter_x + vcc_x, INVERTER_Y + vcc_y)
-    return sheet.cell
+    side = CVCC + 2 * RING
+    top = cin[1] - RING - EDGE_GAP
+    cvcc = sheet.mim(CVCC, 0, top - side)
+    sheet.box("tm1", 0, cvcc[1] + 20.0, cvcc[0] + 2.0, cvcc[1] + 21.8)
+    sheet.label("tm1", "vcc", 0.3, cvcc[1] + 20.9)
+
+    # Rdamp between the plates
+    x, y = 1.0, top - side - 3.4
+    width = float(RDAMP["w"][:-1])
+    length = float(RDAMP["l"][:-1])
+    sheet.device("rppd", RDAMP, x, y)
+    sheet.box("m1", x, y + length + 0.13, x + 2.0, y + 3.0)
+    sheet.stack("m1", "tm1", x, y + 1.2, x + 2.0, y + 3.0)
+    sheet.box("tm1", x, y + 1.2, x + 2.0, cvcc[1] + 1.0)
+    sheet.box("m1", x + width - 2.0, y - 3.0, x + width, y - 0.13)
+    sheet.stack("m1", "tm1", x + width - 2.0, y - 3.0, x + width, y - 1.2)
+    cdamp = sheet.mim(CVCC, 0, y - 3.4 - side)
+    sheet.box("tm1", x + width - 2.0, cdamp[3] - 1.0, x + width, y - 1.2)
+    sheet.box("m5", side - 2.0, y - 3.4, side, y + 3.4)
+    return side, cvcc, cdamp[1] - RING
 
 
 # -----------------------------------------------------------------------------
 # Core
 # -----------------------------------------------------------------------------
-# Only the bias block is drawn yet, because the signal path waits for the
-# resized circuit. The core's bias pins take the names of the nets they join.
 
-def fits(name, box):
-    x, y, width, height = FLOORPLAN[name]
-    inside = pya.DBox(x, y, x + width, y + height)
-    assert inside.contains(box.p1) and inside.contains(box.p2), f"{name} is {box}, over its floorplan box {inside}"
-
-
-def core(bias_cell):
+def core():
     sheet = Sheet("ka_driver_core")
-    x, y = FLOORPLAN["bias"][0], BIAS_ROW
-    sheet.put(bias_cell, x, y)
-    fits("bias", bias_cell.dbbox().moved(x, y))
-    outline = pya.DBox(CORE[0], CORE[1], CORE[0] + CORE[2], CORE[1] + CORE[3])
-    for name, (left, bottom, width, height) in FLOORPLAN.items():
-        assert outline.contains(pya.DPoint(left, bottom)) and outline.contains(pya.DPoint(left + width, bottom + height)), name
-    names = {"vb1": "cbp", "vb2": "b2x", "vb3": "b3x"}
-    for metal in ("m1", "m2"):
-        for text in pya.Texts(bias_cell.shapes(layout.layer(LAYERS[metal][0], LABEL))).each():
-            place = text.position() * layout.dbu
-            sheet.label(metal, names.get(text.string, text.string), x + place.x, y + place.y)
+    left, cvcc, bottom = supply_column(sheet)
+
+    # Cbp, its plate down to the plane
+    x = left + EDGE_GAP
+    side = CBP + 2 * RING
+    cbp = sheet.mim(CBP, x, TOP - side)
+    sheet.box("tm1", cbp[0] + 1.0, cbp[3] - 1.0, cbp[0] + 2.8, TOP)
+    sheet.label("tm1", "cbp", cbp[0] + 1.9, TOP - 0.3)
+    plane_start = left - 6.0
+    sheet.stack("m1", "m2", plane_start, PLANE[0], x + side + ROW_GAP, PLANE[1])
+    sheet.stack("m2", "m5", plane_start, PLANE[0], left - 2.0, PLANE[1])
+    sheet.stack("m2", "m5", x + 2.0, PLANE[0], x + 6.0, PLANE[1])
+    x += side + ROW_GAP
+
+    # rows
+    origins, rows = [], []
+    for stage, order, feed, base, switch_size, across, nx, count in ROWS:
+        origin = x - MIM_X + RING
+        end, lowest, vb, straps = row(sheet, origin, stage, order, feed, base, switch_size, across, nx, count)
+        for name, (metal, place) in straps.items():
+            sheet.label(metal, name, place, TOP - 0.3)
+        origins.append((origin, end))
+        rows.append((stage, origin, end, lowest, vb))
+        x = max(end, origin + MIM_X + DECOUPLE + RING) + ROW_GAP
+
+        # the base feed to Cbp, or to the coupling MIM ahead of the stage
+        if stage == 1:
+            sheet.stack("m2", "tm1", vb - 0.8, VB_PAD[0], vb + 0.8, VB_PAD[1])
+            sheet.box("tm1", cbp[2] - 1.0, VB_PAD[0], vb + 0.8, VB_PAD[1])
+        else:
+            sheet.stack("m2", "m5", vb - 0.8, VB_PAD[0], vb + 0.8, VB_PAD[1])
+            side = COUPLING[stage] + 2 * RING
+            plate = sheet.mim(COUPLING[stage], vb + 0.8 - side, VB_PAD[0])
+            sheet.box("tm1", plate[0] + 0.2, plate[3] - 1.0, plate[0] + 2.0, TOP)
+            sheet.label("tm1", f"m{stage - 1}", plate[0] + 1.1, TOP - 0.3)
+            sheet.box("m5", vb - 0.2, plate[3], vb + 0.8, TOP)
+            sheet.label("m5", f"b{stage}x", vb + 0.3, TOP - 0.3)
+
+    # ground plane and rangeb rail along the rows
+    first, last = origins[0][0], origins[-1][1]
+    sheet.stack("m1", "m2", first - 5.0, PLANE[0], last, PLANE[1])
+    cell, (range_x1, range_x2, range_y), (vcc_x, vcc_y1, vcc_y2) = inverter()
+    inverter_x = origins[0][1] + INVERTER_X
+    sheet.put(cell, inverter_x, INVERTER_Y)
+    sheet.box("m1", inverter_x, RANGEB[0], last, RANGEB[1])
+
+    # reference MIMs, then gnd and range down to the bottom edge
+    top = min([INVERTER_Y - 2.3] + [lowest for *_, lowest, _ in rows]) - MIM_GAP - RING
+    plates = [decoupling(sheet, origin, top, bottom, stage) for stage, origin, *_ in rows]
+    bottom = min(bottom, min(plate[1] - RING for plate in plates))
+    first_plate = plates[0]
+    sheet.box("m5", first_plate[0] + 4.0, bottom, first_plate[0] + 6.0, first_plate[1])
+    sheet.label("m5", "gnd", first_plate[0] + 5.0, bottom + 0.3)
+    range_x = inverter_x + (range_x1 + range_x2) / 2
+    assert range_x - 0.7 > first_plate[2] + RING, "range strap under the reference MIM"
+    sheet.box("m3", inverter_x + range_x1, bottom, inverter_x + range_x2, INVERTER_Y + range_y + 0.5)
+    sheet.label("m3", "range", range_x, bottom + 0.3)
+
+    # vcc from Cvcc to the inverter on Metal4
+    vcc_y = INVERTER_Y + (vcc_y1 + vcc_y2) / 2
+    sheet.box("tm1", cvcc[2] - 1.0, vcc_y - 0.9, left + 2.4, vcc_y + 0.9)
+    sheet.stack("m4", "tm1", left + 0.6, vcc_y - 0.9, left + 2.4, vcc_y + 0.9)
+    sheet.box("m4", left + 0.6, INVERTER_Y + vcc_y1, inverter_x + vcc_x + 1.0, INVERTER_Y + vcc_y2)
+
+    # output: Cout in the top right corner, Csh under it on the plane
+    x = last + ROW_GAP
+    side = COUT + 2 * RING
+    cout = sheet.mim(COUT, x, TOP - side)
+    right = x + side
+    sheet.box("tm1", cout[0] + 1.0, cout[3] - 1.0, cout[0] + 2.8, TOP)
+    sheet.label("tm1", "c3x", cout[0] + 1.9, TOP - 0.3)
+    sheet.label("m5", "rfout", right - 0.3, (cout[1] + cout[3]) / 2)
+    pad_top = cout[1] - RING - 1.2
+    sheet.box("m5", right - 3.2, pad_top - 1.8, right - 1.0, cout[1])
+    sheet.stack("m5", "tm1", right - 3.2, pad_top - 1.8, right - 1.0, pad_top)
+    side = CSH + 2 * RING
+    csh = sheet.mim(CSH, right - side, pad_top - 1.8 - 0.3 - side)
+    sheet.box("tm1", right - 3.2, csh[3] - 1.0, right - 1.0, pad_top)
+    assert csh[1] - RING < PLANE[0] and csh[3] + RING > PLANE[1], "Csh off the plane"
+    sheet.stack("m1", "m2", last, PLANE[0], csh[0] + 4.0, PLANE[1])
+    sheet.stack("m2", "m5", csh[0], PLANE[0], csh[0] + 4.0, PLANE[1])
+
+    # every pin on the outline
+    outline = sheet.cell.dbbox()
+    expected = pya.DBox(0, bottom, right, TOP)
+    assert outline == expected, f"core outline {outline}, pins drawn for {expected}"
+    sheet.cell.transform(pya.Trans(0, -um(bottom)))
     return sheet.cell
 
 
@@ -494,9 +664,8 @@ def core(bias_cell):
 
 out = globals().get("out", "build/gds")
 os.makedirs(out, exist_ok=True)
-bias_cell = bias()
-core_cell = core(bias_cell)
-for cell in (bias_cell, core_cell):
-    keep = pya.SaveLayoutOptions()
-    keep.add_cell(cell.cell_index())
-    layout.write(os.path.join(out, f"{cell.name}.gds"), keep)
+core_cell = core()
+keep = pya.SaveLayoutOptions()
+keep.add_cell(core_cell.cell_index())
+layout.write(os.path.join(out, f"{core_cell.name}.gds"), keep)
+print(f"ka_driver_core: {core_cell.dbbox().width():.2f} um x {core_cell.dbbox().height():.2f} um")
