@@ -1,5 +1,5 @@
 * =============================================================================
-* ka_driver.sp   Top level: core, networks, terminal wiring, wire loads
+* ka_driver.sp   Top level: core, networks, terminal and port wiring
 * =============================================================================
 .include ip/passives.sp
 .include ip/input_match.sp
@@ -44,21 +44,11 @@ xle2    e2d   gnd         inductor_q15 l=24p        $ 4.2 ohm at 28 GHz, near 1/
 xle3    e3d   gnd         inductor_q15 l=23p        $ 4 ohm at 28 GHz, about twice 1/gm of Q3
 
 * -----------------------------------------------------------------------------
-* Wire loads, estimates until the core is drawn and extracted
+* RF port wiring
 * -----------------------------------------------------------------------------
+* The extraction of the core ends at its pins, so the wiring on to the rfin
+* and rfout pads keeps its estimate.
 Cw_rfin    rfin   gnd  5f
-Cw_b1x     b1x    gnd  4f
-Cw_b1      b1     gnd  3f
-Cw_c1      c1     gnd  3f
-Cw_m1      m1     gnd  4f
-Cw_b2x     b2x    gnd  4f
-Cw_b2      b2     gnd  3f
-Cw_c2      c2     gnd  3f
-Cw_m2      m2     gnd  4f
-Cw_b3x     b3x    gnd  4f
-Cw_b3      b3     gnd  5f
-Cw_c3      c3     gnd  5f
-Cw_c3x     c3x    gnd  5f
 Cw_rfout   rfout  gnd  5f
 
 .ends ka_driver
