@@ -19,7 +19,7 @@ all: test
 # -----------------------------------------------------------------------------
 # A bench with a missed row still prints its table; the exit status is set
 # once every bench has run.
-table:
+table: layout
 	@status=0; \
 	for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt || status=1; \
@@ -49,7 +49,7 @@ test: unit signoff pending
 unit:
 	$(TCLSH) tests/all.tcl
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -63,7 +63,7 @@ pending:
 # Crossed corners, outside CI
 # -----------------------------------------------------------------------------
 # Every bench once at each crossing of benches/crossed.toml, mismatch left out.
-crossed:
+crossed: layout
 	signoff sim benches/crossed.toml $(BENCHES) --corner $(CROSSED) --samples 0 -j 3 \
 	    --out build/signoff/crossed
 
