@@ -69,6 +69,7 @@ NPN_HALF = 3.35              # npn13G2 outline beyond its outer emitters
 NPN_STEP = 1.85              # emitter pitch of npn13G2
 RING     = 0.6               # Metal5 plate of a cmim beyond its MIM
 EDGE_GAP = 1.0
+LEFT     = CVCC + 2 * RING   # width of the bypass column
 
 # -----------------------------------------------------------------------------
 # Layers and rules
@@ -481,13 +482,11 @@ def row(sheet, origin, stage, order, feed, base, switch_size, across, nx, count)
     return end, lowest, vb, straps
 
 
-def decoupling(sheet, x, top, bottom, stage):
-    """The reference MIM of a row whose origin is x, hung from its leads, and the iref pin under it."""
+def decoupling(sheet, x, top):
+    """The reference MIM of a row whose origin is x, hung from its leads."""
     plate = sheet.mim(DECOUPLE, x + MIM_X - RING, top - DECOUPLE - RING)
     sheet.box("tm1", x - 2.4, top - 0.5, x - 0.6, RAIL[1] + 0.6)
     sheet.box("m5", x - 5.0, top, x - 3.0, PLANE[1])
-    sheet.box("tm1", x - 2.4, bottom, x - 0.6, plate[1] + 0.5)
-    sheet.label("tm1", f"iref{stage}", x - 1.5, bottom + 0.3)
     return plate
 
 
@@ -529,25 +528,18 @@ def inverter():
 
 
 # -----------------------------------------------------------------------------
-# Input and supply column
+# Supply bypass
 # -----------------------------------------------------------------------------
-# Cin in the top left corner, under it Cvcc, Rdamp and Cdamp. The plates of
-# Cvcc and Cdamp are joined on Metal5 at the right, away from the Rdamp leads.
+# Cvcc, Rdamp and Cdamp in a column at the left edge, under Cin. The vcc rail
+# crosses the top plate of Cvcc, and the plates of Cvcc and Cdamp are joined
+# on Metal5 at the right, away from the Rdamp leads.
 
-def supply_column(sheet):
-    cin = sheet.mim(CIN, 0, TOP - CIN - 2 * RING)
-    sheet.box("tm1", 0, cin[1] + 1.0, cin[0] + 2.0, cin[1] + 2.8)
-    sheet.label("tm1", "rfin", 0.3, cin[1] + 1.9)
-    sheet.label("m5", "b1x", (cin[0] + cin[2]) / 2, TOP - 0.3)
-
-    side = CVCC + 2 * RING
-    top = cin[1] - RING - EDGE_GAP
-    cvcc = sheet.mim(CVCC, 0, top - side)
-    sheet.box("tm1", 0, cvcc[1] + 20.0, cvcc[0] + 2.0, cvcc[1] + 21.8)
-    sheet.label("tm1", "vcc", 0.3, cvcc[1] + 20.9)
+def bypass(sheet, top):
+    cvcc = sheet.mim(CVCC, 0, top - LEFT)
+    sheet.stack("m2", "m5", LEFT - 6.0, PLANE[0], LEFT - 2.0, PLANE[1])
 
     # Rdamp between the plates
-    x, y = 1.0, top - side - 3.4
+    x, y = 1.0, top - LEFT - 3.4
     width = float(RDAMP["w"][:-1])
     length = float(RDAMP["l"][:-1])
     sheet.device("rppd", RDAMP, x, y)
@@ -556,10 +548,9 @@ def supply_column(sheet):
     sheet.box("tm1", x, y + 1.2, x + 2.0, cvcc[1] + 1.0)
     sheet.box("m1", x + width - 2.0, y - 3.0, x + width, y - 0.13)
     sheet.stack("m1", "tm1", x + width - 2.0, y - 3.0, x + width, y - 1.2)
-    cdamp = sheet.mim(CVCC, 0, y - 3.4 - side)
+    cdamp = sheet.mim(CVCC, 0, y - 3.4 - LEFT)
     sheet.box("tm1", x + width - 2.0, cdamp[3] - 1.0, x + width, y - 1.2)
-    sheet.box("m5", side - 2.0, y - 3.4, side, y + 3.4)
-    return side, cvcc, cdamp[1] - RING
+    sheet.box("m5", LEFT - 2.0, y - 3.4, LEFT, y + 3.4)
 
 
 # -----------------------------------------------------------------------------
@@ -568,17 +559,21 @@ def supply_column(sheet):
 
 def core():
     sheet = Sheet("ka_driver_core")
-    left, cvcc, bottom = supply_column(sheet)
+
+    # Cin in the top left corner
+    cin = sheet.mim(CIN, 0, TOP - CIN - 2 * RING)
+    sheet.box("tm1", 0, cin[1] + 1.0, cin[0] + 2.0, cin[1] + 2.8)
+    sheet.label("tm1", "rfin", 0.3, cin[1] + 1.9)
+    sheet.label("m5", "b1x", (cin[0] + cin[2]) / 2, TOP - 0.3)
+    bypass(sheet, cin[1] - RING - EDGE_GAP)
 
     # Cbp, its plate down to the plane
-    x = left + EDGE_GAP
+    x = LEFT + EDGE_GAP
     side = CBP + 2 * RING
     cbp = sheet.mim(CBP, x, TOP - side)
     sheet.box("tm1", cbp[0] + 1.0, cbp[3] - 1.0, cbp[0] + 2.8, TOP)
     sheet.label("tm1", "cbp", cbp[0] + 1.9, TOP - 0.3)
-    plane_start = left - 6.0
-    sheet.stack("m1", "m2", plane_start, PLANE[0], x + side + ROW_GAP, PLANE[1])
-    sheet.stack("m2", "m5", plane_start, PLANE[0], left - 2.0, PLANE[1])
+    sheet.stack("m1", "m2", LEFT - 6.0, PLANE[0], x + side + ROW_GAP, PLANE[1])
     sheet.stack("m2", "m5", x + 2.0, PLANE[0], x + 6.0, PLANE[1])
     x += side + ROW_GAP
 
@@ -616,8 +611,11 @@ def core():
 
     # reference MIMs, then gnd and range down to the bottom edge
     top = min([INVERTER_Y - 2.3] + [lowest for *_, lowest, _ in rows]) - MIM_GAP - RING
-    plates = [decoupling(sheet, origin, top, bottom, stage) for stage, origin, *_ in rows]
-    bottom = min(bottom, min(plate[1] - RING for plate in plates))
+    plates = [decoupling(sheet, origin, top) for stage, origin, *_ in rows]
+    bottom = sheet.cell.dbbox().bottom
+    for (stage, origin, *_), plate in zip(rows, plates):
+        sheet.box("tm1", origin - 2.4, bottom, origin - 0.6, plate[1] + 0.5)
+        sheet.label("tm1", f"iref{stage}", origin - 1.5, bottom + 0.3)
     first_plate = plates[0]
     sheet.box("m5", first_plate[0] + 4.0, bottom, first_plate[0] + 6.0, first_plate[1])
     sheet.label("m5", "gnd", first_plate[0] + 5.0, bottom + 0.3)
@@ -626,11 +624,12 @@ def core():
     sheet.box("m3", inverter_x + range_x1, bottom, inverter_x + range_x2, INVERTER_Y + range_y + 0.5)
     sheet.label("m3", "range", range_x, bottom + 0.3)
 
-    # vcc from Cvcc to the inverter on Metal4
+    # vcc from the left edge to the inverter, on Metal4 under the rows
     vcc_y = INVERTER_Y + (vcc_y1 + vcc_y2) / 2
-    sheet.box("tm1", cvcc[2] - 1.0, vcc_y - 0.9, left + 2.4, vcc_y + 0.9)
-    sheet.stack("m4", "tm1", left + 0.6, vcc_y - 0.9, left + 2.4, vcc_y + 0.9)
-    sheet.box("m4", left + 0.6, INVERTER_Y + vcc_y1, inverter_x + vcc_x + 1.0, INVERTER_Y + vcc_y2)
+    sheet.box("tm1", 0, vcc_y - 0.9, LEFT + 2.4, vcc_y + 0.9)
+    sheet.label("tm1", "vcc", 0.3, vcc_y)
+    sheet.stack("m4", "tm1", LEFT + 0.6, vcc_y - 0.9, LEFT + 2.4, vcc_y + 0.9)
+    sheet.box("m4", LEFT + 0.6, INVERTER_Y + vcc_y1, inverter_x + vcc_x + 1.0, INVERTER_Y + vcc_y2)
 
     # output: Cout in the top right corner, Csh under it on the plane
     x = last + ROW_GAP
