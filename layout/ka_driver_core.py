@@ -60,10 +60,11 @@ RDAMP    = {"w": "23u", "l": "0.5u"}
 # reference MIMs lie under their rows. iref1 to iref3, gnd and range leave on
 # the bottom edge, vcc on the left edge.
 
-TOP      = 30.5              # top edge of the core
-CF_Y     = 17.6              # lower edge of the feedback and coupling MIMs
-RF_Y     = 17.6
+TOP      = 18.0              # top edge of the core
+CF_Y     = 5.0               # lower edge of the feedback MIMs
+RF_Y     = 6.0
 VB_PAD   = (15.2, 16.84)     # where a base feed meets its coupling MIM
+VCC_Y    = -22.0             # vcc rail from the left edge
 GAP      = 4.0               # between the two HBTs of a stage
 NPN_HALF = 3.35              # npn13G2 outline beyond its outer emitters
 NPN_STEP = 1.85              # emitter pitch of npn13G2
@@ -114,7 +115,7 @@ PIECE_MAX   = 12
 FINGER      = 0.51
 MIM_X       = -4.4
 MIM_GAP     = 1.5
-ROW_GAP     = 3.0
+ROW_GAP     = 5.0
 INVERTER_X  = -10.0          # from the right end of row 1
 INVERTER_Y  = -10.6
 
@@ -420,7 +421,7 @@ def stage_block(stage, nx, count):
     # Cf, base plate on the base strap
     rf_w, rf_l, side = FEEDBACK[stage]
     cf = sheet.mim(side, gap - 1.4 - side - 2 * RING, CF_Y - RING)
-    sheet.stack("m4", "m5", gap - 2.8, VB_PAD[0], gap - 1.4, CF_Y - RING + 0.1)
+    sheet.stack("m4", "m5", gap - 2.0, cf[1], gap - 1.4, cf[3])
 
     # Rf from the collector strap, its far head up to the top plate of Cf
     width_rf, length_rf = float(rf_w[:-1]), float(rf_l[:-1])
@@ -573,7 +574,8 @@ def core():
     cbp = sheet.mim(CBP, x, TOP - side)
     sheet.box("tm1", cbp[0] + 1.0, cbp[3] - 1.0, cbp[0] + 2.8, TOP)
     sheet.label("tm1", "cbp", cbp[0] + 1.9, TOP - 0.3)
-    sheet.stack("m1", "m2", LEFT - 6.0, PLANE[0], x + side + ROW_GAP, PLANE[1])
+    for metal in ("m1", "m2"):
+        sheet.box(metal, LEFT - 6.0, PLANE[0], x + side + ROW_GAP, PLANE[1])
     sheet.stack("m2", "m5", x + 2.0, PLANE[0], x + 6.0, PLANE[1])
     x += side + ROW_GAP
 
@@ -595,11 +597,13 @@ def core():
         else:
             sheet.stack("m2", "m5", vb - 0.8, VB_PAD[0], vb + 0.8, VB_PAD[1])
             side = COUPLING[stage] + 2 * RING
-            plate = sheet.mim(COUPLING[stage], vb + 0.8 - side, VB_PAD[0])
+            plate = sheet.mim(COUPLING[stage], origin - 0.3 - side, VB_PAD[1] - side)
+            assert plate[0] - RING >= origins[-2][1] + 0.5, f"coupling MIM of stage {stage} over the row ahead"
+            sheet.box("m5", origin - 1.3, VB_PAD[0], vb + 0.8, VB_PAD[1])
             sheet.box("tm1", plate[0] + 0.2, plate[3] - 1.0, plate[0] + 2.0, TOP)
             sheet.label("tm1", f"m{stage - 1}", plate[0] + 1.1, TOP - 0.3)
-            sheet.box("m5", vb - 0.2, plate[3], vb + 0.8, TOP)
-            sheet.label("m5", f"b{stage}x", vb + 0.3, TOP - 0.3)
+            sheet.box("m5", origin - 1.3, plate[3], origin - 0.3, TOP)
+            sheet.label("m5", f"b{stage}x", origin - 0.8, TOP - 0.3)
 
     # ground plane and rangeb rail along the rows
     first, last = origins[0][0], origins[-1][1]
@@ -624,12 +628,13 @@ def core():
     sheet.box("m3", inverter_x + range_x1, bottom, inverter_x + range_x2, INVERTER_Y + range_y + 0.5)
     sheet.label("m3", "range", range_x, bottom + 0.3)
 
-    # vcc from the left edge to the inverter, on Metal4 under the rows
-    vcc_y = INVERTER_Y + (vcc_y1 + vcc_y2) / 2
-    sheet.box("tm1", 0, vcc_y - 0.9, LEFT + 2.4, vcc_y + 0.9)
-    sheet.label("tm1", "vcc", 0.3, vcc_y)
-    sheet.stack("m4", "tm1", LEFT + 0.6, vcc_y - 0.9, LEFT + 2.4, vcc_y + 0.9)
-    sheet.box("m4", LEFT + 0.6, INVERTER_Y + vcc_y1, inverter_x + vcc_x + 1.0, INVERTER_Y + vcc_y2)
+    # vcc from the left edge under Cbp, then on Metal4 to the inverter
+    assert VCC_Y + 0.9 < cbp[1] - RING - 1.0, "vcc rail under Cbp"
+    sheet.box("tm1", 0, VCC_Y - 0.9, LEFT + 2.4, VCC_Y + 0.9)
+    sheet.label("tm1", "vcc", 0.3, VCC_Y)
+    sheet.stack("m4", "tm1", LEFT + 0.6, VCC_Y - 0.9, LEFT + 2.4, VCC_Y + 0.9)
+    sheet.box("m4", LEFT + 0.6, VCC_Y - 0.4, inverter_x + vcc_x + 1.0, VCC_Y + 0.4)
+    sheet.box("m4", inverter_x + vcc_x, VCC_Y - 0.4, inverter_x + vcc_x + 1.0, INVERTER_Y + vcc_y2)
 
     # output: Cout in the top right corner, Csh under it on the plane
     x = last + ROW_GAP
@@ -645,9 +650,10 @@ def core():
     side = CSH + 2 * RING
     csh = sheet.mim(CSH, right - side, pad_top - 1.8 - 0.3 - side)
     sheet.box("tm1", right - 3.2, csh[3] - 1.0, right - 1.0, pad_top)
-    assert csh[1] - RING < PLANE[0] and csh[3] + RING > PLANE[1], "Csh off the plane"
-    sheet.stack("m1", "m2", last, PLANE[0], csh[0] + 4.0, PLANE[1])
-    sheet.stack("m2", "m5", csh[0], PLANE[0], csh[0] + 4.0, PLANE[1])
+    for metal in ("m1", "m2"):
+        sheet.box(metal, last, PLANE[0], csh[0] + 4.0, PLANE[1])
+    sheet.box("m2", csh[0] + 1.0, csh[3] - 2.0, csh[0] + 4.0, PLANE[1])
+    sheet.stack("m2", "m5", csh[0] + 1.0, csh[3] - 2.0, csh[0] + 4.0, csh[3] + 0.4)
 
     # every pin on the outline
     outline = sheet.cell.dbbox()
