@@ -55,10 +55,11 @@ RDAMP    = {"w": "23u", "l": "0.5u"}
 # -----------------------------------------------------------------------------
 # All rows share one centre line (y = 0) of their npn13G2. The signal path
 # runs along it from rfin on the left edge to rfout on the right edge, and
-# every pin that meets a lumped network leaves on the top edge above its
-# device. The supply bypass is a column at the left end under Cin, and the
-# reference MIMs lie under their rows. iref1 to iref3, gnd and range leave on
-# the bottom edge, vcc on the left edge.
+# the pins between them that meet the networks leave on the top edge above
+# their devices. The supply bypass is a column at the left end under Cin,
+# and the reference MIMs lie under their rows. iref1 to iref3, gnd and range
+# leave on the bottom edge, vcc on the left edge. All pins lie on the
+# outline, which the script checks.
 
 TOP      = 18.0              # top edge of the core
 CF_Y     = 5.0               # lower edge of the feedback MIMs
