@@ -10,7 +10,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n 
 
 CROSSED := fast_hot_low,fast_hbt_slow_passives,slow_hbt_fast_passives
 
-.PHONY: all table test unit signoff pending crossed layout layout-png step-sweep clean
+.PHONY: all table test unit signoff pending crossed layout extract layout-png step-sweep clean
 
 all: test
 
@@ -19,7 +19,7 @@ all: test
 # -----------------------------------------------------------------------------
 # A bench with a missed row still prints its table; the exit status is set
 # once every bench has run.
-table: layout
+table: extract
 	@status=0; \
 	for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt || status=1; \
@@ -37,6 +37,12 @@ table: layout
 layout:
 	$(KLAYOUT) -r layout/ka_driver_core.py -rd out=build/gds
 
+# The amplifier's benches simulate the reduced netlist, in which parallel MOS
+# fingers are merged and shorted dummies dropped (layout/reduce.tcl).
+extract: layout
+	signoff extract signoff/ka_driver_core.toml ka_driver_core
+	$(TCLSH) layout/reduce.tcl build/extracted/ka_driver_core.spice build/extracted/ka_driver_core.reduced.spice
+
 layout-png: layout
 	$(KLAYOUT) -r layout/render.py -rd gds=build/gds/ka_driver_core.gds \
 	    -rd png=doc/ka_driver_core.png -rd width=900
@@ -49,7 +55,7 @@ test: unit signoff pending
 unit:
 	$(TCLSH) tests/all.tcl
 
-signoff: layout
+signoff: extract
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -63,7 +69,7 @@ pending:
 # Crossed corners, outside CI
 # -----------------------------------------------------------------------------
 # Every bench once at each crossing of benches/crossed.toml, mismatch left out.
-crossed: layout
+crossed: extract
 	signoff sim benches/crossed.toml $(BENCHES) --corner $(CROSSED) --samples 0 -j 3 \
 	    --out build/signoff/crossed
 

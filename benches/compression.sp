@@ -20,6 +20,10 @@ Vrange    rdrive   0        {vdd}
 
 .include benches/oppoint.sp
 
+* The extracted core's coupling capacitors leave the default solver a
+* matrix that it orders badly; KLU factors it about thirty times faster.
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -25,6 +25,11 @@ Iprobe6   0   xdut.b3x   dc 0 ac 0
 
 .include benches/oppoint.sp
 
+* The extracted core has resonances near 540 GHz whose phase turns by about
+* 90 deg in 12 GHz, so the sweep takes 400 points a decade, and KLU factors
+* its matrix far faster than the default solver.
+.options klu
+
 * `alter @iprobe1[acmag]` spoils the next operating point in ngspice 45, so
 * the probes are switched with the plain form `alter iprobe1 acmag`.
 .control
@@ -43,7 +48,7 @@ foreach high 1 0
   set index = 1
   foreach node c1x m1 b2x c2x m2 b3x
     alter iprobe$index acmag = 1
-    ac dec 100 1e7 1e13
+    ac dec 400 1e7 1e13
     let z = v(xdut.$node)
     wrdata stability_{$range}_{$node}.dat z
     alter iprobe$index acmag = 0

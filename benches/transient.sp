@@ -21,6 +21,10 @@ Vedges    edges    0        pwl(0 0 15n 0 15.02n {-vdd} 30n {-vdd} 30.02n 0)
 
 .include benches/oppoint.sp
 
+* The extracted core's coupling capacitors leave the default solver a
+* matrix that it orders badly; KLU factors it about thirty times faster.
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames
