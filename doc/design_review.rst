@@ -139,8 +139,8 @@ The first landing was read from its netlists and from the corner runs of a
 clean-clone CI run, and the revised plan was then read once more from the
 specification and the model card. The table below gives each finding that
 bears on the circuit, its fix and the run that covers it. Figures are from
-``signoff run signoff/ka_driver.toml`` on the schematic, at the four locked
-corners, unless the row says otherwise.
+``signoff run signoff/ka_driver.toml`` at the four locked corners with the
+core extracted from its layout, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -156,14 +156,15 @@ corners, unless the row says otherwise.
        to 11 dB more gain than the 14 dB row needs ahead of collectors that
        swung 0.2 to 0.3 V at 1.14 V.
      - high
-     - Stage 2 as two Nx = 6 devices at 5.7 mA with 24 pH of emitter
-       inductance, stage 3 as two Nx = 8 devices at 15.2 mA with 23 pH,
+     - Stage 2 as two Nx = 6 devices at 5.6 mA with 30 pH of emitter
+       inductance, stage 3 as two Nx = 8 devices at 14.9 mA with 40 pH,
        lighter coupling into Q2 (C12 88 fF), a step-down output match and
        feedback resistors of about 120 ohm on both stages.
-     - Row ip1db_high_transistors met, -18.6 dBm at worst (slow_cold).
-       Gain at the slow_hot band edge 15.84 dB. Row collector_peak_high
-       (peak Vce of Q2 and Q3 at the 1 dB point, at most the model card's
-       vce_max of 1.6 V) reads 1.66 V at fast_cold and stays open.
+     - Row ip1db_high_transistors met, -19.45 dBm at worst (slow_cold).
+       Output P1dB +1.8 dBm at tt, -1.1 to +1.6 dBm over the corners. Row
+       collector_peak_high met, 1.54 V at fast_cold. The least high-range
+       gain is 15.07 dB at slow_hot, short of the 15.5 dB design target
+       but inside the 14 dB row.
    * - L2
      - The low range took its whole step from stage 2 at 1 mA, so it was
        less linear than the high range, expanded by 3.3 dB at fast_cold
@@ -171,26 +172,26 @@ corners, unless the row says otherwise.
      - high
      - The step is shared as r2 = 6 (1 fixed and 5 switched units) and
        r3 = 2.5 (2 fixed and 3 switched units), taken from the range-step
-       sweep (``make step-sweep``, doc/step_sweep.csv). The step is printed
-       at both band edges.
-     - Row ip1db_low_transistors met, -5.3 dBm at worst (slow_hot). Step
-       9.10 to 9.88 dB at 28 GHz, 9.75 dB at 26.5 GHz and 8.42 dB at
-       31.5 GHz at tt. Row expansion_high met (0 dB). Row expansion_low
-       reads 4.15 dB at fast_cold and stays open, with its attempts
-       recorded.
+       sweep (``make step-sweep``, doc/step_sweep.csv, schematic). The step
+       is printed at both band edges.
+     - Row ip1db_low_transistors met, -5.04 dBm at worst (slow_hot). Step
+       9.44 to 10.56 dB at 28 GHz; at tt 10.26 dB at 26.5 GHz and 8.46 dB
+       at 31.5 GHz, and 7.28 dB at 31.5 GHz at slow_hot. Row
+       expansion_high met (0 dB). Row expansion_low reads 4.36 dB at
+       fast_cold and stays open, with three recorded attempts.
    * - L3
      - S11 margins were taken with estimated wire loads of 3 to 5 fF a
        node, and the drawn core adds more at b1x and b1.
      - medium
      - At least 1.5 dB of S11 margin on the schematic before drawing.
-     - Schematic: s11_high -9.95 dB and s11_low -11.45 dB at slow_cold
-       (1.95 and 3.45 dB of margin). The extracted figures are in the
-       README's results table.
+     - Schematic before drawing: -10.21 dB (high) and -11.64 dB (low) at
+       slow_cold, 2.21 and 3.64 dB of margin. Extracted: -9.42 dB and
+       -10.38 dB at slow_cold, 1.42 and 2.38 dB of margin.
    * - L4
      - The power bench charged the reference currents at the pin voltage.
      - low
      - The reference currents are charged at the supply voltage.
-     - power.pdc_mw, 34.8 mW at tt.
+     - power.pdc_mw, 34.98 mW at tt.
    * - L5
      - The S-parameter script looked up column names case-sensitively.
      - low
@@ -206,29 +207,31 @@ corners, unless the row says otherwise.
    * - P1
      - A split near r2 = r3 = 2.5 gives too small a step.
      - high
-     - Ratios from the recorded sweep. At tt it gives 3.9 dB at r2 = 2 and
-       5.8 dB at r2 = 3 with r3 = 2.5, and 10.0 dB at the chosen r2 = 6.
-     - Rows range_step (9.10 dB at worst, slow_hot) and
-       range_step_mismatch over 30 samples (9.08 dB at worst).
+     - Ratios from the recorded sweep. At tt and r3 = 2.5 it gives 4.1 dB
+       at r2 = 2, 5.9 dB at r2 = 3 and 10.2 dB at the chosen r2 = 6.
+     - Rows range_step (9.44 dB at worst, slow_hot) and
+       range_step_mismatch over 30 samples (9.27 to 11.39 dB).
    * - P2
      - Stage 3 at r3 = 2.5 was expected to fall short of the low range's
        output at fast_cold, so the plan bounded r3 near 1.8.
      - high
-     - Stage 3 was raised to 15.2 mA in the high range, so the low range
-       keeps 6.1 mA at tt, and r3 = 2.5 is kept. The bases are fed from
-       low-impedance mirrors, so the average current rises with the drive.
-     - Row ip1db_low_transistors met at every corner. The price is the
+     - Stage 3 was raised to 14.9 mA in the high range, so the low range
+       keeps 6.3 mA at tt and 4.9 mA at fast_cold, and r3 = 2.5 is kept.
+       The bases are fed from low-impedance mirrors, so the average
+       current rises with the drive.
+     - Row ip1db_low_transistors met at every corner (the sweep reaches
+       -4 dBm at fast_cold without 1 dB of compression). The price is the
        class-AB expansion of row expansion_low and the collector peaks of
-       row collector_peak_low (2.23 V at fast_cold), both open.
+       row collector_peak_low (2.09 V at fast_cold), both open.
    * - P3
      - +2 dBm on 40 ohm needs more stage-3 current than PTAT leaves at
        -40 C, and the collector then peaks above vce_max, near the 40 mW
        limit.
      - medium
-     - Stage 3 at 15.2 mA with a step-down output match to about 20 ohm.
-       The references of stages 2 and 3 were cut from 1.25 and 3 mA to
-       0.475 and 1.9 mA to pay for it.
-     - power.pdc_mw 34.8 mW at tt. Rows collector_peak_high (1.66 V) and
-       collector_peak_low (2.23 V), both at fast_cold, stay open. No
-       reason for a higher safe value is claimed, because the model is
-       not fitted above vce_max.
+     - Stage 3 at 14.9 mA with a step-down output match to about 20 ohm
+       and 40 pH of emitter inductance. The references of stages 2 and 3
+       were cut from 1.25 and 3 mA to 0.475 and 2.0 mA to pay for it.
+     - power.pdc_mw 34.98 mW at tt. Row collector_peak_high met (1.54 V at
+       fast_cold). Row collector_peak_low (2.09 V at fast_cold) stays
+       open. No reason for a higher safe value is claimed, because the
+       model is not fitted above vce_max.

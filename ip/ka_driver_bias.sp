@@ -75,7 +75,7 @@ xc2     iref2   gnd     cap_cmim w=40e-6 l=40e-6                      $ 2.4 pF, 
 * -----------------------------------------------------------------------------
 * Stage 3 mirror, N = 16 a unit, two fixed and three switched units (r3 = 2.5)
 * -----------------------------------------------------------------------------
-xq3f1   iref3   b3f1    gnd   gnd  npn13G2 Nx=1                       $ 0.95 mA, density of Q3 (15.2 mA on 2 x Nx=8)
+xq3f1   iref3   b3f1    gnd   gnd  npn13G2 Nx=1                       $ 1.0 mA from iref3 = 2.0 mA, density of Q3 (14.9 mA on 2 x Nx=8 at tt)
 xr3f11  iref3   n3f11   gnd   rppd w=1e-6 l=7.51e-6                   $ R_BR3 = 8 kohm = 16 x R_B3
 xr3f12  n3f11   n3f12   gnd   rppd w=1e-6 l=7.51e-6
 xr3f13  n3f12   n3f13   gnd   rppd w=1e-6 l=7.51e-6

@@ -32,7 +32,7 @@ xcf2    f2     b2     cap_cmim w=11.49e-6 l=11.49e-6           $ 200 fF, DC bloc
 * -----------------------------------------------------------------------------
 * Stage 3, two devices
 * -----------------------------------------------------------------------------
-xq3a    c3     b3     e3     gnd  npn13G2 Nx=8                 $ half of 15.2 mA at 0.95 mA/Nx; 11.8 mA at -40 C sets the class-A limit on about 30 ohm
+xq3a    c3     b3     e3     gnd  npn13G2 Nx=8                 $ half of 14.9 mA at 0.93 mA/Nx; 11.7 mA at -40 C sets the class-A limit on about 30 ohm
 xq3b    c3     b3     e3     gnd  npn13G2 Nx=8                 $ second half, a separate instance for the layout
 xc23    m2     b3x    cap_cmim w=6.53e-6  l=6.53e-6            $ 65 fF, raises the base resistance of Q3 toward Q2's load, and a little past it
 xrf3    c3     f3     gnd    rppd w=4e-6 l=1.59e-6             $ 121 ohm, holds the gain and the output match
