@@ -23,3 +23,6 @@ Fix
    slow_cold, and the low range -5.2 dBm or better (compression bench,
    schematic). The low range now compresses late through class-AB action,
    which the notes on the range step and on the collector peaks describe.
+   Le2 and Le3 were later raised to 30 and 40 pH to hold the collector
+   peaks at fast_cold, and the extracted core reads -16.2 to -19.4 dBm
+   (``signoff run signoff/ka_driver.toml``).

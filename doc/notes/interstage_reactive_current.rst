@@ -20,5 +20,5 @@ Fix
    of parallel reactance at 28 GHz and tt (design harness, schematic), from
    Lc2 = 700 pH and Lb2 = 720 pH. The gain that the HBTs have to spare is spent in light
    couplings instead (C12 of 88 fF, C23 of 65 fF), which cost Q2 no current.
-   The high range now compresses at -15.7 to -18.6 dBm (compression bench,
-   schematic).
+   The high range then compressed at -15.7 to -18.6 dBm (compression bench,
+   schematic, with 24 and 23 pH at the emitters of Q2 and Q3).
