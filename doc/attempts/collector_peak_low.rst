@@ -4,9 +4,10 @@ Collector peak of the low range, transistors
 
 The project row collector_peak_low holds the greatest collector-emitter
 voltage of Q2 and Q3 at the low range's input 1 dB point to the npn13G2 model
-card's vce_max of 1.6 V at every corner. The circuit reads 2.119 V at
-fast_cold, 1.766 V at tt, 1.700 V at slow_cold and 1.611 V at slow_hot, so
-the row stays missed at every corner. It cannot be met while the low range
+card's vce_max of 1.6 V at every corner. The schematic reads 2.119 V at
+fast_cold, 1.766 V at tt, 1.700 V at slow_cold and 1.611 V at slow_hot, and
+the extracted core 2.093, 1.833, 1.752 and 1.651 V (``signoff run
+signoff/ka_driver.toml``), so the row stays missed at every corner. It cannot be met while the low range
 expands (see the gain expansion of the low range).
 
 1. Analysis

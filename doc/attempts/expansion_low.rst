@@ -4,8 +4,10 @@ Gain expansion of the low range, transistors
 
 The project row expansion_low holds the greatest rise of the low range's gain
 over its small-signal value, across the 28 GHz compression sweep, to 0.5 dB
-at every corner. The circuit reads 4.11 dB at fast_cold, 2.31 dB at tt,
-1.59 dB at slow_cold and 0.52 dB at slow_hot, so the row stays missed. No
+at every corner. The schematic reads 4.11 dB at fast_cold, 2.31 dB at tt,
+1.59 dB at slow_cold and 0.52 dB at slow_hot, and the extracted core 4.36,
+2.52, 1.73 and 0.55 dB (``signoff run signoff/ka_driver.toml``), so the row
+stays missed. No
 attempt below closed it, and the analysis shows that closing it needs a
 change to the bias block of the core.
 
