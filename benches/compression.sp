@@ -20,11 +20,7 @@ Vrange    rdrive   0        {vdd}
 
 .include benches/oppoint.sp
 
-* The extracted core's coupling capacitors leave the default solver a
-* matrix that it orders badly, and KLU factors it about thirty times faster.
-* KLU finds the emitter of a switched-off unit too weakly tied for the
-* operating point at slow_cold, so every node gets 1 Tohm to ground.
-.options klu rshunt=1e12
+.include benches/solver.sp
 
 .control
 set wr_singlescale

@@ -25,12 +25,10 @@ Iprobe6   0   xdut.b3x   dc 0 ac 0
 
 .include benches/oppoint.sp
 
+.include benches/solver.sp
+
 * The extracted core has resonances near 540 GHz whose phase turns by about
-* 90 deg in 12 GHz, so the sweep takes 400 points a decade, and KLU factors
-* its matrix far faster than the default solver. KLU finds the emitter of a
-* switched-off unit too weakly tied for the operating point at slow_cold, so
-* every node gets 1 Tohm to ground.
-.options klu rshunt=1e12
+* 90 deg in 12 GHz, so the sweep takes 400 points a decade.
 
 * `alter @iprobe1[acmag]` spoils the next operating point in ngspice 45, so
 * the probes are switched with the plain form `alter iprobe1 acmag`.
