@@ -76,22 +76,24 @@ crossed: extract
 # -----------------------------------------------------------------------------
 # Range step against the two mirror ratios, recorded in doc/step_sweep.csv
 # -----------------------------------------------------------------------------
-# A sweep point whose operating point fails is recorded as failed, and the
-# target goes on to write the rest.
+# A sweep point whose operating point fails is recorded as failed, the rest
+# is written, and the target then exits with the simulation's status.
 SWEEP_CORNERS := tt,slow_hot,slow_cold,fast_cold
 comma         := ,
 SWEEP_RUNS    := build/step_sweep/spec/step_sweep
 
 step-sweep:
-	-signoff sim benches/sweep.toml step_sweep --corner $(SWEEP_CORNERS) --samples 0 -j 3 --out build/step_sweep
-	@{ echo "# made by: make step-sweep (benches/step_sweep.sp on the schematic, high range with iref2/ratio2 and iref3/ratio3)"; \
-	   echo "corner,ratio2,ratio3,ic2_ma,ic3_ma,gain28_db,step265_db,step28_db,step315_db"; \
-	   for corner in $(subst $(comma), ,$(SWEEP_CORNERS)); do \
-	       awk -v corner=$$corner 'NR > 1 && NF < 8 { printf "%s,%s,%s,failed,failed,failed,failed,failed,failed\n", corner, $$1, $$2; next } \
-	           NR > 1 { printf "%s,%s,%s,%.3f,%.3f,%.2f,%.2f,%.2f,%.2f\n", corner, $$1, $$2, $$3, $$4, $$5, $$6, $$7, $$8 }' \
-	           $(SWEEP_RUNS)/$$corner/step_sweep.dat || exit 1; \
-	   done; } > $(SWEEP_RUNS)/step_sweep.csv
-	cp $(SWEEP_RUNS)/step_sweep.csv doc/step_sweep.csv
+	@status=0; \
+	signoff sim benches/sweep.toml step_sweep --corner $(SWEEP_CORNERS) --samples 0 -j 3 --out build/step_sweep || status=1; \
+	{ echo "# made by: make step-sweep (benches/step_sweep.sp on the schematic, high range with iref2/ratio2 and iref3/ratio3)"; \
+	  echo "corner,ratio2,ratio3,ic2_ma,ic3_ma,gain28_db,step265_db,step28_db,step315_db"; \
+	  for corner in $(subst $(comma), ,$(SWEEP_CORNERS)); do \
+	      awk -v corner=$$corner 'NR > 1 && NF < 8 { printf "%s,%s,%s,failed,failed,failed,failed,failed,failed\n", corner, $$1, $$2; next } \
+	          NR > 1 { printf "%s,%s,%s,%.3f,%.3f,%.2f,%.2f,%.2f,%.2f\n", corner, $$1, $$2, $$3, $$4, $$5, $$6, $$7, $$8 }' \
+	          $(SWEEP_RUNS)/$$corner/step_sweep.dat || exit 1; \
+	  done; } > $(SWEEP_RUNS)/step_sweep.csv || exit 1; \
+	cp $(SWEEP_RUNS)/step_sweep.csv doc/step_sweep.csv; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -207,8 +207,8 @@ core extracted from its layout, unless the row says otherwise.
    * - P1
      - A split near r2 = r3 = 2.5 gives too small a step.
      - high
-     - Ratios from the recorded sweep. At tt and r3 = 2.5 it gives 4.1 dB
-       at r2 = 2, 5.9 dB at r2 = 3 and 10.2 dB at the chosen r2 = 6.
+     - Ratios from the recorded sweep. At tt and r3 = 2.5 it gives 3.9 dB
+       at r2 = 2, 5.8 dB at r2 = 3 and 10.1 dB at the chosen r2 = 6.
      - Rows range_step (9.44 dB at worst, slow_hot) and
        range_step_mismatch over 30 samples (9.27 to 11.39 dB).
    * - P2
