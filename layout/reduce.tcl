@@ -46,12 +46,7 @@ foreach line $lines {
         lappend kept $line
         continue
     }
-    set model [string tolower [lindex $words end]]
-    foreach word $words {
-        if {[string match -nocase {sg13_lv_[np]mos} $word] || $word in {npn13g2 rppd}} {
-            set model [string tolower $word]
-        }
-    }
+    set model [string tolower [lsearch -inline -nocase -regexp $words {^(sg13_lv_[np]mos|npn13g2|rppd)$}]]
     switch -- $model {
         npn13g2 {
             lassign $words name collector base emitter
