@@ -70,39 +70,23 @@ proc measure_levels {path f0 dwell window} {
     set vce [lassign $cols t src out]
     rf::require_rows $t 2 $path
 
-    set start [lindex $t 0]
-    set stop  [lindex $t end]
-    set count [expr {int(floor(($stop - $start)/$dwell + 1e-4))}]
-    if {$count < $min_levels} {
-        rf::fail "$path: the record holds $count whole dwell(s) of [format %g $dwell] s, at least $min_levels needed"
-    }
-    set ncyc [expr {int(floor($window*$f0 + 1e-9))}]
-
     set pins  {}
     set gains {}
     set peaks {}
-    for {set k 0} {$k < $count} {incr k} {
-        # The last dwell may end a rounding error past the last sample, so
-        # its window is held inside the record.
-        set end [expr {min($start + ($k + 1)*$dwell, $stop)}]
-        set from [expr {$end - $ncyc/$f0}]
+    set k 0
+    foreach w [rf::dwell_windows $t $f0 $dwell $window $min_levels $path] {
+        lassign $w from ncyc
+        set end [expr {$from + $ncyc/$f0}]
+        incr k
         set a_src [dict get [rf::tone_fit $t $src $f0 $from $ncyc $ppc] amp]
         set a_out [dict get [rf::tone_fit $t $out $f0 $from $ncyc $ppc] amp]
-        if {!($a_src > 0)} { rf::fail "$path: no [format %g $f0] Hz tone on v(src) at level [expr {$k + 1}]" }
-        if {!($a_out > 0)} { rf::fail "$path: no [format %g $f0] Hz tone on v(out) at level [expr {$k + 1}]" }
+        if {!($a_src > 0)} { rf::fail "$path: no [format %g $f0] Hz tone on v(src) at level $k" }
+        if {!($a_out > 0)} { rf::fail "$path: no [format %g $f0] Hz tone on v(out) at level $k" }
         lappend pins  [rf::db10 [expr {$a_src*$a_src/(8.0*$z0)/1e-3}]]
         lappend gains [rf::db20 [expr {2.0*$a_out/$a_src}]]
-        lappend peaks [lmap v $vce {window_max $t $v $from $end}]
+        lappend peaks [lmap v $vce {rf::window_max $t $v $from $end}]
     }
     list $pins $gains $peaks
-}
-
-proc window_max {ts vs from to} {
-    set top -Inf
-    foreach t $ts v $vs {
-        if {$t >= $from && $t <= $to} { set top [expr {max($top, $v)}] }
-    }
-    return $top
 }
 
 # -----------------------------------------------------------------------------
@@ -126,34 +110,14 @@ proc check_levels {path pins gains} {
 }
 
 # -----------------------------------------------------------------------------
-# Compression point
+# Collector peaks
 # -----------------------------------------------------------------------------
-
-# Returns {pin bound k frac}.  Expansion is allowed, so the point is the
-# first level k at or below G0 - 1 dB, a share frac of the way from level
-# k - 1.  When no level gets there, the last level's input is a lower bound.
-proc compression_point {pins gains} {
-    global compression
-    set target [expr {[lindex $gains 0] - $compression}]
-    for {set k 1} {$k < [llength $gains]} {incr k} {
-        set g1 [lindex $gains $k]
-        if {$g1 <= $target} {
-            set g0 [lindex $gains $k-1]
-            set p0 [lindex $pins $k-1]
-            set p1 [lindex $pins $k]
-            set frac [expr {($target - $g0)/($g1 - $g0)}]
-            return [list [expr {$p0 + ($p1 - $p0)*$frac}] 0 $k $frac]
-        }
-    }
-    list [lindex $pins end] 1 [expr {[llength $pins] - 1}] 0.0
-}
 
 # collector peaks {q2 q3} at the point, between the same two levels
 proc peaks_at {peaks k frac} {
-    if {$k == 0 || $frac == 0.0} { return [lindex $peaks $k] }
-    lmap before [lindex $peaks $k-1] after [lindex $peaks $k] {
-        expr {$before + ($after - $before)*$frac}
-    }
+    set q2 [rf::between [lmap pair $peaks {lindex $pair 0}] $k $frac]
+    set q3 [rf::between [lmap pair $peaks {lindex $pair 1}] $k $frac]
+    list $q2 $q3
 }
 
 # -----------------------------------------------------------------------------
@@ -179,7 +143,7 @@ rf::run compression {
         set path [rf::datafile compression_$range.dat]
         lassign [measure_levels $path $f0 $dwell $window] pins gains peaks
         check_levels $path $pins $gains
-        lassign [compression_point $pins $gains] ip1db bound k frac
+        lassign [rf::compression_point $pins $gains $compression] ip1db bound k frac
         lassign [peaks_at $peaks $k $frac] vce_q2 vce_q3
         set gain0 [lindex $gains 0]
         set gain_max [tcl::mathfunc::max {*}$gains]

@@ -78,7 +78,7 @@ proc rf::datafile {name} {
 # table is a dict with keys path, names, cols (one list a header field) and
 # rows.
 
-proc rf::read_table {path} {
+proc rf::slurp {path} {
     if {![file isfile $path]} {
         fail "$path: no such file"
     }
@@ -89,6 +89,11 @@ proc rf::read_table {path} {
     } msg]} {
         fail "$path: cannot read ($msg)"
     }
+    return $text
+}
+
+proc rf::read_table {path} {
+    set text [slurp $path]
     set lines [split [string trimright $text] \n]
     if {[string trim [lindex $lines 0]] eq ""} {
         fail "$path: empty file"
@@ -414,6 +419,65 @@ proc rf::crossings {ts vs level} {
         set t0 $t; set v0 $v
     }
     return $out
+}
+
+# =============================================================================
+# Compression
+# =============================================================================
+
+proc rf::window_max {ts vs from to} {
+    set top -Inf
+    foreach t $ts v $vs {
+        if {$t >= $from && $t <= $to} { set top [expr {max($top, $v)}] }
+    }
+    return $top
+}
+
+# Windows {from ncyc} of a stepped-tone record, one a whole dwell: the last
+# window seconds of whole cycles of f0, ending guard before the dwell's end.
+# The last dwell may end a rounding error past the last sample, so its
+# window is held inside the record.
+proc rf::dwell_windows {time f0 dwell window min_levels what {guard 0.0}} {
+    set start [lindex $time 0]
+    set stop  [lindex $time end]
+    set count [expr {int(floor(($stop - $start)/$dwell + 1e-4))}]
+    if {$count < $min_levels} {
+        fail "$what: the record holds $count whole dwell(s) of [format %g $dwell] s, at least $min_levels needed"
+    }
+    set ncyc [expr {int(floor($window*$f0 + 1e-9))}]
+    set windows {}
+    for {set k 0} {$k < $count} {incr k} {
+        set end [expr {min($start + ($k + 1)*$dwell, $stop) - $guard}]
+        lappend windows [list [expr {$end - $ncyc/$f0}] $ncyc]
+    }
+    return $windows
+}
+
+# Returns {x bound k frac} for levels xs (rising) with gains in dB. Expansion
+# is allowed, so the point is the first level k at or below the first gain
+# less drop, a share frac of the way from level k - 1. When no level gets
+# there, the last level's x is a lower bound.
+proc rf::compression_point {xs gains drop} {
+    set target [expr {[lindex $gains 0] - $drop}]
+    for {set k 1} {$k < [llength $gains]} {incr k} {
+        set g1 [lindex $gains $k]
+        if {$g1 <= $target} {
+            set g0 [lindex $gains $k-1]
+            set x0 [lindex $xs $k-1]
+            set x1 [lindex $xs $k]
+            set frac [expr {($target - $g0)/($g1 - $g0)}]
+            return [list [expr {$x0 + ($x1 - $x0)*$frac}] 0 $k $frac]
+        }
+    }
+    list [lindex $xs end] 1 [expr {[llength $xs] - 1}] 0.0
+}
+
+# value of a per-level list at a point from rf::compression_point
+proc rf::between {values k frac} {
+    if {$k == 0 || $frac == 0.0} { return [lindex $values $k] }
+    set before [lindex $values $k-1]
+    set after  [lindex $values $k]
+    expr {$before + ($after - $before)*$frac}
 }
 
 # =============================================================================
