@@ -4,13 +4,13 @@
 
 CONFIG  := signoff/ka_driver.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise power transient stability compression
+BENCHES := sparam noise power transient stability compression model
 TCLSH   ?= tclsh
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2
 
 CROSSED := fast_hot_low,fast_hbt_slow_passives,slow_hbt_fast_passives
 
-.PHONY: all table test unit signoff pending crossed layout extract layout-png step-sweep clean
+.PHONY: all table test unit signoff pending crossed layout extract layout-png step-sweep datasheet clean
 
 all: test
 
@@ -94,6 +94,13 @@ step-sweep:
 	  done; } > $(SWEEP_RUNS)/step_sweep.csv || exit 1; \
 	cp $(SWEEP_RUNS)/step_sweep.csv doc/step_sweep.csv; \
 	exit $$status
+
+# -----------------------------------------------------------------------------
+# Datasheet plots and table, outside CI
+# -----------------------------------------------------------------------------
+# Drawn from the last full sign-off run; needs gnuplot (gnuplot-nox).
+datasheet:
+	$(TCLSH) doc/plots.tcl build/signoff/ka_driver
 
 clean:
 	rm -rf build
