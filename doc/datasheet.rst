@@ -1,0 +1,636 @@
+===============================================================
+ka_driver datasheet: two-range Ka-band driver amplifier, SG13G2
+===============================================================
+
+1. Description and block diagram
+================================
+
+ka_driver amplifies a 26.5 to 31.5 GHz signal between the transmit chain and
+the transmit mixer of a 28 GHz radio. It is hard IP on IHP SG13G2, built from
+three common-emitter npn13G2 stages with 50 ohm ports, and it runs from a
+1.14 to 1.26 V supply over -40 to 85 C.
+
+The range pin selects one of two gain ranges. The high range gives the full
+gain and the lowest noise. The low range cuts the currents of stages 2 and 3,
+which lowers the gain by about 10 dB and raises the input compression point.
+Stage 1 keeps its current in both ranges, so the input match and the noise
+figure do not change with the range.
+
+Between the stages, a series MIM ahead of each base (C12, C23) and a shunt
+inductor Lb transform the low base resistance of the next stage up toward the
+optimum load of the collector before it. A second shunt inductor Lc resonates
+the collector susceptance, and a line section joins the two. Both interstages
+are tuned above the band to make up for the roll-off of the HBTs. Stage 1 has
+73 pH of emitter inductance, and stages 2 and 3 have 30 pH and 40 pH. Every
+stage carries a light RC shunt feedback, which holds the gain and the
+stability over corners. The output match transforms 50 ohm down to about
+20 ohm at Q3 through a series line and a shunt MIM at rfout.
+
+Each stage is biased by a current mirror from its own reference pin. In the
+low range an inverter on the range pin closes sg13_lv_nmos switches in the
+emitters of the switched reference units, which divides the stage 2 current
+by 6 and the stage 3 current by 2.5.
+
+The core (HBTs, MIMs, feedback resistors, bias mirrors and range switches) is
+drawn. The input match, the interstage and output networks and the emitter
+inductances are lumped models with a Q of 15 at 28 GHz outside the core, and
+every HBT terminal carries 5 pH of wiring.
+
+::
+
+             +--------+   +------+   +--------------+   +---------+   +--------------+   +---------+   +--------+
+   rfin ---->| input  |-->|  Q1  |-->| interstage 1 |-->| Q2a,Q2b |-->| interstage 2 |-->| Q3a,Q3b |-->| output |----> rfout
+             | match  |   | Nx=4 |   | C12, Lb1,    |   | 2 x 6   |   | C23, Lb2,    |   | 2 x 8   |   | match  |
+             | Cin,Lin|   | 73 pH|   | Lc1, 87 ohm  |   | 30 pH   |   | Lc2, 29 ohm  |   | 40 pH   |   | Cout,  |
+             +--------+   +------+   +--------------+   +---------+   +--------------+   +---------+   | Csh    |
+                              ^                              ^                                ^        +--------+
+                              | vb1                          | vb2                            | vb3
+                          +-------+                     +----------+                     +----------+
+   iref1 ---------------->| N = 4 |    iref2 ---------->| N = 12   |    iref3 ---------->| N = 16   |
+                          +-------+                     | r2 = 6   |                     | r3 = 2.5 |
+                                                        +----------+                     +----------+
+                                                             ^                                ^
+   range ----> inverter ----> emitter switches of the switched units ----+---------------------+
+
+The drawn core is shown below.
+
+.. figure:: ka_driver_core.png
+
+   The drawn core of ka_driver, rendered from build/gds/ka_driver_core.gds by
+   ``make layout-png``. The signal runs from rfin on the left edge to rfout on
+   the right edge.
+
+2. Pins
+=======
+
+The IP has the following pins.
+
+========  =========  =================================================================
+Pin       Direction  Function
+========  =========  =================================================================
+rfin      input      RF input, 50 ohm, DC blocked by Cin
+rfout     output     RF output, 50 ohm, DC blocked by Cout
+vcc       supply     1.14 to 1.26 V
+gnd       ground     RF and DC ground
+iref1     input      stage 1 reference current, PTAT, sourced into the pin
+iref2     input      stage 2 reference current, PTAT, sourced into the pin
+iref3     input      stage 3 reference current, PTAT, sourced into the pin
+range     input      CMOS level, static, high (vcc) for the high range, low for the low range
+========  =========  =================================================================
+
+Each reference pin sits at one Vbe above ground, about 0.85 to 0.95 V.
+
+3. Operating conditions
+=======================
+
+The IP is specified over the conditions below. Every bench applies them
+through one shared fixture, and the figures of section 4 were simulated
+under them.
+
+======================  ======================================================
+Condition               Value
+======================  ======================================================
+Supply, vcc             1.14 to 1.26 V
+Supply wiring           up to 100 pH in series with 0.2 ohm
+Temperature             -40 to 85 C
+Source and load         50 ohm
+Reference sources       PTAT, each with 1 Mohm and 0.1 pF from the pin to gnd
+Range drive             through 1 kohm, 20 ps edges in the transient bench
+======================  ======================================================
+
+The benches feed vcc through the greatest supply wiring that the conditions
+allow, so that feedback through vcc shows in every figure. The reference
+currents follow I(T) = I(27 C) (T + 273.15) / 300.15, with T in C.
+
+=====  ===========  ===========  ===========  ==========================
+Pin    -40 C (mA)   27 C (mA)    85 C (mA)    Stage mirror
+=====  ===========  ===========  ===========  ==========================
+iref1  0.971        1.25         1.492        N = 4, not switched
+iref2  0.369        0.475        0.567        N = 12, divided by 6 low
+iref3  1.554        2.0          2.386        N = 16, divided by 2.5 low
+=====  ===========  ===========  ===========  ==========================
+
+iref3 is set to 2.0 mA, not 1.9 mA, because the 0.47 ohm series loss of the
+40 pH emitter inductance also drops at DC and would take about 5 % of the
+stage 3 current.
+
+The sign-off corners are listed below. The corner names are used throughout
+this datasheet.
+
+=========  =======  ======  ======  =============================
+Corner     Process  vcc     Temp    Resistors, MIMs, HBTs
+=========  =======  ======  ======  =============================
+tt         tt       1.20 V  27 C    typical
+slow_hot   ss       1.14 V  85 C    wcs
+slow_cold  ss       1.14 V  -40 C   wcs
+fast_cold  ff       1.26 V  -40 C   bcs
+=========  =======  ======  ======  =============================
+
+4. Electrical characteristics
+=============================
+
+The table gives every row that sign-off judges: the locked rows of the
+specification and the rows that the project added. Each row is judged at the
+four corners of section 3 unless its Source says otherwise, and the mismatch
+rows over 30 fixed-seed samples at tt. The stage-1 current row is the only
+row of the drawn core's own sign-off (signoff/ka_driver_core.toml), which
+runs at tt, slow_hot and fast_cold.
+
+The Source column says what was simulated. An extracted core is the drawn
+core extracted with capacitance only, with the lumped networks, the 5 pH
+terminal wiring and 5 fF of port wiring at rfin and rfout around it. A row
+from the envelope model is measured on the model of section 6 after it was
+fitted to the extracted core at the same corner. A stretch row is reported
+and gates nothing. A row marked pending is on the list of open items in
+section 7, and a row that is not measured has no figure in the run named in
+its Run column.
+
+.. generated characteristics begin
+
+This table is generated by doc/plots.tcl. The Run column names the sign-off
+run folder: ka_driver is build/signoff/ka_driver, written 2026-12-20 10:21
+UTC, and ka_driver_core is build/signoff/ka_driver_core, written 2026-12-20
+10:24 UTC. The least and greatest figures span every corner or sample of a
+row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 8 8 8 5 16 9 12
+
+   * - Row
+     - Limit
+     - Least
+     - Typical
+     - Greatest
+     - Unit
+     - Source
+     - Run
+     - Status
+
+   * - Gain, high range, least over 26.5 to 31.5 GHz
+     - >= 14
+     - 15.07
+     - 17.98
+     - 18.50
+     - dB
+     - extracted core, 4 corners
+     - ka_driver
+     - met
+
+   * - Range step at 28 GHz, high range less low range
+     - 8 to 12
+     - 9.44
+     - 10.30
+     - 10.56
+     - dB
+     - extracted core, 4 corners
+     - ka_driver
+     - met
+
+   * - Input reflection S11, high range, greatest over 26.5 to 31.5 GHz
+     - <= -8
+     - -12.67
+     - -11.57
+     - -9.42
+     - dB
+     - extracted core, 4 corners
+     - ka_driver
+     - met
+
+   * - Input reflection S11, low range, greatest over 26.5 to 31.5 GHz
+     - <= -8
+     - -11.57
+     - -11.37
+     - -10.38
+     - dB
+     - extracted core, 4 corners
+     - ka_driver
+     - met
+
+   * - Rollett k, high range, least over 1 to 60 GHz
+     - >= 1
+     - 4.53
+     - 5.55
+     - 6.83
+     -
+     - extracted core, 4 corners
+     - ka_driver
+     - met
+
+   * - Rollett \|delta\|, high range, greatest over 1 to 60 GHz
+     - <= 1
+     - 0.983
+     - 0.986
+     - 0.988
+     -
+     - extracted core, 4 corners
+     - ka_driver
+     - met
+
+   * - Rollett k, low range, least over 1 to 60 GHz
+     - >= 1
+     - 12.37
+     - 13.78
+     - 15.50
+     -
+     - extracted core, 4 corners
+     - ka_driver
+     - met
+
+   * - Rollett \|delta\|, low range, greatest over 1 to 60 GHz
+     - <= 1
+     - 0.982
+     - 0.985
+     - 0.987
+     -
+     - extracted core, 4 corners
+     - ka_driver
+     - met
+
+   * - Noise figure at 28 GHz, high range, from .noise
+     - <= 6.5
+     - 3.16
+     - 4.07
+     - 5.11
+     - dB
+     - extracted core, 4 corners
+     - ka_driver
+     - met
+
+   * - Input 1 dB compression at 28 GHz, high range, from the envelope model
+     - >= -20
+     -
+     -
+     -
+     - dBm
+     - envelope model
+     - ka_driver
+     - not measured
+
+   * - Input 1 dB compression at 28 GHz, low range, from the envelope model
+     - >= -15
+     -
+     -
+     -
+     - dBm
+     - envelope model
+     - ka_driver
+     - not measured
+
+   * - DC power, greater of the two ranges
+     - <= 40
+     - 34.98
+     - 34.98
+     - 34.98
+     - mW
+     - extracted core, tt only
+     - ka_driver
+     - met
+
+   * - Gain, high range, over mismatch of the bias mirror and the chain
+     - >= 14
+     - 17.28
+     - 17.96 (mean)
+     - 18.40
+     - dB
+     - extracted core, 30 samples at tt
+     - ka_driver
+     - met
+
+   * - Range step at 28 GHz over mismatch
+     - 8 to 12
+     - 9.27
+     - 10.33 (mean)
+     - 11.39
+     - dB
+     - extracted core, 30 samples at tt
+     - ka_driver
+     - met
+
+   * - Gain of a 28 GHz tone in the time domain, high range, after a range
+       round trip
+     - >= 14
+     - 19.98
+     - 19.98
+     - 19.98
+     - dB
+     - extracted core, tt only
+     - ka_driver
+     - met
+
+   * - Gain of a 28 GHz tone in the time domain, high range, after a range
+       round trip
+     - >= 14
+     - 18.30
+     - 19.98
+     - 20.35
+     - dB
+     - extracted core, 4 corners
+     - ka_driver
+     - met
+
+   * - Model less transistor gain at 28 GHz, high range, magnitude
+     - <= 0.5
+     -
+     -
+     -
+     - dB
+     - envelope model
+     - ka_driver
+     - not measured
+
+   * - Model less transistor gain at 28 GHz, low range, magnitude
+     - <= 0.5
+     -
+     -
+     -
+     - dB
+     - envelope model
+     - ka_driver
+     - not measured
+
+   * - Contiguous 3 dB bandwidth around 28 GHz, high range (stretch)
+     - >= 7
+     - 7.41
+     - 7.71
+     - 8.06
+     - GHz
+     - extracted core, 4 corners
+     - ka_driver
+     - met (stretch)
+
+   * - Interstage nodes whose impedance shows a natural frequency in the right
+       half plane, both ranges
+     - <= 0
+     - 0
+     - 0
+     - 0
+     -
+     - extracted core, 4 corners
+     - ka_driver
+     - met
+
+   * - Non-harmonic content of the output in the low interval of the round
+       trip
+     - <= -40
+     - -57.00
+     - -55.02
+     - -53.36
+     - dBc
+     - extracted core, 4 corners
+     - ka_driver
+     - met
+
+   * - Input 1 dB compression at 28 GHz, high range, from a transient of the
+       transistors
+     - >= -20
+     - -19.45
+     - -17.24
+     - -16.20
+     - dBm
+     - extracted core, 4 corners
+     - ka_driver
+     - met
+
+   * - Input 1 dB compression at 28 GHz, low range, from a transient of the
+       transistors
+     - >= -15
+     - -5.04
+     - -4.00 (bound)
+     - -4.00 (bound)
+     - dBm
+     - extracted core, 4 corners
+     - ka_driver
+     - met
+
+   * - Greatest gain expansion over the compression sweep, high range
+     - <= 0.5
+     - 0
+     - 0
+     - 0
+     - dB
+     - extracted core, 4 corners
+     - ka_driver
+     - met
+
+   * - Greatest gain expansion over the compression sweep, low range
+     - <= 0.5
+     - 0.551
+     - 2.52
+     - 4.36
+     - dB
+     - extracted core, 4 corners
+     - ka_driver
+     - missed, pending
+
+   * - Peak collector-emitter voltage of Q2 and Q3 at the input 1 dB point,
+       high range
+     - <= 1.6
+     - 1.33
+     - 1.47
+     - 1.54
+     - V
+     - extracted core, 4 corners
+     - ka_driver
+     - met
+
+   * - Peak collector-emitter voltage of Q2 and Q3 at the input 1 dB point,
+       low range
+     - <= 1.6
+     - 1.65
+     - 1.83
+     - 2.09
+     - V
+     - extracted core, 4 corners
+     - ka_driver
+     - missed, pending
+
+   * - Greatest AM-AM error of the fitted stage laws, up to 1 dB past each
+       stage's own compression
+     - <= 0.2
+     -
+     -
+     -
+     - dB
+     - envelope model
+     - ka_driver
+     - not in this run
+
+   * - Stage-1 collector current, low range against high range
+     - -1 to 1
+     - 0.025
+     - 0.041
+     - 0.050
+     - \%
+     - extracted core, 3 corners
+     - ka_driver_core
+     - met
+
+A typical figure marked (mean) is the mean of the samples of a mismatch row.
+
+A figure marked (bound) is the last input level of a compression sweep that
+ended before the gain had dropped by 1 dB, so the compression point at that
+corner lies above it.
+
+.. generated characteristics end
+
+5. Typical curves
+=================
+
+Every curve below is drawn from the simulation results in a sign-off run
+folder, and its caption names the run, the corners and what was simulated.
+The S-parameters come from the sparam bench and the noise figure from the
+noise bench, in which the input-referred noise is referred to the EMF of a
+50 ohm source at 290 K. The output power of the transistors is fitted to each
+2 dB step of the compression bench's stepped 28 GHz tone.
+
+.. generated curves begin
+
+These figures are generated by doc/plots.tcl from the run folder
+build/signoff/ka_driver, and the envelope model's curves from the run folder
+build/signoff/ka_driver.sim.model.
+
+.. figure:: plots/s21.png
+
+   S21 of both ranges against frequency at tt, slow_hot and fast_cold,
+   simulated on the extracted core in run build/signoff/ka_driver of
+   2026-12-20 10:21 UTC. Solid lines are the high range and dashed lines the
+   low range. The band from 26.5 to 31.5 GHz is shaded.
+
+.. figure:: plots/s11.png
+
+   S11 of both ranges against frequency at tt, slow_hot and fast_cold,
+   simulated on the extracted core in run build/signoff/ka_driver of
+   2026-12-20 10:21 UTC. Solid lines are the high range and dashed lines the
+   low range. The band from 26.5 to 31.5 GHz is shaded.
+
+.. figure:: plots/s22.png
+
+   S22 of both ranges against frequency at tt, slow_hot and fast_cold,
+   simulated on the extracted core in run build/signoff/ka_driver of
+   2026-12-20 10:21 UTC. Solid lines are the high range and dashed lines the
+   low range. The band from 26.5 to 31.5 GHz is shaded.
+
+.. figure:: plots/noise_figure.png
+
+   Noise figure of the high range against frequency at tt, slow_hot and
+   fast_cold, simulated on the extracted core in run build/signoff/ka_driver
+   of 2026-12-20 10:21 UTC.
+
+.. figure:: plots/compression_tt.png
+
+   Output against input power at 28 GHz, both ranges, at tt. The points are
+   the transistor chain, simulated on the extracted core in run
+   build/signoff/ka_driver of 2026-12-20 10:21 UTC, each fitted over the last
+   0.5 ns of its 2 dB step. The lines are the envelope model of run
+   build/signoff/ka_driver.sim.model, swept 2026-12-20 12:13 UTC.
+
+.. generated curves end
+
+6. Use of the envelope model
+============================
+
+model/ka_driver.sv is a real-number SystemVerilog model of the signal path at
+28 GHz for system simulation. Its ports carry complex envelopes as in-phase
+and quadrature parts in volts peak, as listed below.
+
+=======  =========  ===========  ===================================================
+Port     Direction  Type         Meaning
+=======  =========  ===========  ===================================================
+in_i     input      real         incident wave at rfin, in-phase part, V peak
+in_q     input      real         incident wave at rfin, quadrature part, V peak
+range    input      logic        1 high range, 0 low range
+out_i    output     real         voltage across the 50 ohm load at rfout, in phase
+out_q    output     real         voltage across the 50 ohm load at rfout, quadrature
+=======  =========  ===========  ===================================================
+
+The available input power is ``|in|^2 / 100 ohm`` and the output power
+``|out|^2 / 100 ohm``. An X or Z on range sets both outputs to NaN, which
+no later comparison passes, so a testbench that leaves range unknown sees no plausible
+power.
+
+The chain is stage 1, which is common to both ranges, followed by stages 2
+and 3 of the selected range. Between stages the envelope is a current, the
+interstage node's voltage over that node's small-signal impedance, so the
+small-signal gains of stages 1, 2 and 3 are in S, A/A and ohm and multiply
+to the chain's voltage gain. Every stage follows the same law of its input magnitude r::
+
+    u = GAIN r / SAT
+    v = (r / EXPAND_AT)^2
+    G(r)   = GAIN (1 + EXPAND v) / (1 + v) / (1 + u^(2 SMOOTH))^(1 / (2 SMOOTH))
+    phi(r) = PHASE_DEG + PM_EXPAND_DEG v / (1 + v) + PM_SAT_DEG u^2 / (1 + u^2)
+    y      = G(r) exp(j phi(r)) x
+
+The five parameter sets below each hold the eight parameters GAIN,
+PHASE_DEG, SAT, SMOOTH, EXPAND, EXPAND_AT, PM_EXPAND_DEG and PM_SAT_DEG. SAT
+sets the compression, EXPAND the gain rise that a stage biased near class AB
+shows before it compresses, and the PM parameters the phase turns that come
+with each.
+
+==============  =========================================
+Prefix          Stage
+==============  =========================================
+S1\_            stage 1, both ranges
+S2_HIGH\_       stage 2, high range
+S2_LOW\_        stage 2, low range
+S3_HIGH\_       stage 3, high range
+S3_LOW\_        stage 3, low range
+==============  =========================================
+
+Every parameter of model/ka_driver.sv defaults to NaN, so the model's
+output is NaN until a parameter set is passed to it. The fitted values come from
+the model bench (benches/model.tcl) of a sign-off run. At each corner it
+drives one stage at a time, in place in the whole chain on the extracted
+core, with a stepped 28 GHz tone, fits the law above to every level of each
+stage's table with model/fit.tcl, and writes the parameters as localparam lines to
+ka_driver_params.svh in spec/model/CORNER/ of the run folder. A testbench
+includes that file and passes its values to the model's parameters, as
+model/sweep.sv does. The model bench then sweeps the fitted model from -50 to
++10 dBm in 0.05 dB steps in both ranges (sweep.txt in the same folder), takes
+the input 1 dB compression point of each range, and compares its gain with
+the transistor gain of the whole chain at 28 GHz. The compression point is
+searched only as far as the stage benches drove each stage, and beyond that
+the model is an extrapolation. The same bench prints the transistors' own
+input 1 dB point, from the stage-1 record in which the whole chain is driven
+from rfin, beside the model's.
+
+The model holds no frequency response, noise, port match or DC behaviour,
+and the range takes effect at once, whereas the circuit settles over a few
+nanoseconds after a range edge. It runs under Icarus Verilog with
+``iverilog -g2012``. model/sweep.sv and model/ka_driver_tb.sv include
+model/envelope.svh, so they are compiled with ``-I model``.
+
+7. Open items
+=============
+
+The following items are open. Sign-off ends with ``SIGNOFF OPEN`` rather than
+``SIGNOFF PASS`` while any of them stands.
+
+.. generated open-items begin
+
+This list is generated by doc/plots.tcl from signoff/pending, as it stood on
+2026-12-20 12:34 UTC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Reason
+
+   * - ``power_detector``
+     - the power detector with closed-loop range selection is not built yet
+
+   * - ``ka_driver:spec:expansion_low``
+     - 4.36 dB at fast_cold (2.52 dB at tt) on the extracted core; Q2 at about
+       1 mA and Q3 at about 6 mA in the low range are class AB at their drive,
+       and the gain rises with the drive before it compresses; the attempts on
+       record show it out of reach without a base feed for Q2 that is stiff in
+       current
+
+   * - ``ka_driver:spec:collector_peak_low``
+     - 2.09 V at fast_cold (1.65 V at best) on the extracted core; the low
+       range compresses at a higher drive than the high range, and the
+       collectors swing past vce_max before it does; it waits on expansion_low
+
+.. generated open-items end
