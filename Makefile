@@ -32,10 +32,15 @@ table: extract
 # -----------------------------------------------------------------------------
 # Layout
 # -----------------------------------------------------------------------------
-# The kit's PCells load only through KLAYOUT_PATH and only without -b.
+# The kit's PCells load only through KLAYOUT_PATH and only without -b. The
+# kit's PCell library writes each preprocessed PCell to one fixed name in
+# the temporary folder and deletes it after loading, so two builds at once
+# (two planted faults) take each other's files; each build gets its own.
 
 layout:
-	$(KLAYOUT) -r layout/ka_driver_core.py -rd out=build/gds
+	@tmp=$$(mktemp -d) && \
+	TMPDIR=$$tmp $(KLAYOUT) -r layout/ka_driver_core.py -rd out=build/gds; \
+	status=$$?; rm -rf $$tmp; exit $$status
 
 # The amplifier's benches simulate the reduced netlist, in which parallel MOS
 # fingers are merged and shorted dummies dropped (layout/reduce.tcl).

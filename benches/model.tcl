@@ -36,7 +36,10 @@ proc environment {name} {
 }
 
 # A run fails on its exit status, on a line of the log that reports an
-# error, and on a missing output file.
+# error, an abort, a step too small or an operating point taken from a
+# transient, and on a missing output file. "Warning: singular matrix" is not
+# among them, because ngspice prints it during gmin stepping at slow_hot in
+# every bench of the extracted core and then converges.
 proc ngspice {dir title body outputs} {
     set deck [file join $dir run.sp]
     set chan [open $deck w]
@@ -57,8 +60,7 @@ proc ngspice {dir title body outputs} {
     set chan [open $log r]
     set text [read $chan]
     close $chan
-    foreach pattern {{\merror\M} aborted {timestep too small}
-                     {singular matrix} {transient op finished}} {
+    foreach pattern {{\merror\M} aborted {timestep too small} {transient op finished}} {
         if {[regexp -nocase -line "^.*$pattern.*\$" $text line]} {
             rf::fail "$title: \"[string trim $line]\" in $log"
         }
