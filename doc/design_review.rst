@@ -63,11 +63,11 @@ the fault absent. Benches run at every corner unless the row says otherwise.
      - A stage-3 load line drawn at 27 C drove the collector past the
        model's vce_max of 1.6 V at 1.26 V.
      - medium
-     - Stage 3 at 12 mA in two devices. The peak collector voltage at -40 C
-       and 1.26 V is not yet simulated.
-     - compression bench (whole chain, every corner) for the compression
-       point; the per-stage bench with the peak collector voltage comes with
-       the envelope model and is not built yet.
+     - Stage 3 at 14.9 mA in two devices (section 3, L1 and P3).
+     - compression bench (whole chain, every corner): compression point and
+       the peak of Q2 and Q3 at it (collector_peak_high, 1.54 V at
+       fast_cold). The stage benches of the model bench print each stage's
+       peak at its own 1 dB point (stage 3, high range: 1.33 to 1.68 V).
    * - R8
      - All base currents leaving one reference gave a 7.7 % error.
      - medium
