@@ -14,9 +14,10 @@ namespace eval stage {
     variable compression 1.0
     variable ranges      {high low}
 
-    # drive, input node and output node of each stage's record
+    # drive, input node and output node of each stage's record; stage 1's
+    # input is half its source voltage, the incident wave
     variable ports {
-        1 {drive v(src)      node v(xdut.m1) output v(xdut.m1) vce vce1}
+        1 {drive v(src)      node v(src)     output v(xdut.m1) vce vce1}
         2 {drive i(vprobe2)  node v(xdut.m1) output v(xdut.m2) vce vce2}
         3 {drive i(vprobe3)  node v(xdut.m2) output v(out)     vce vce3}
     }
@@ -201,10 +202,8 @@ proc stage::measure {dir corner} {
 
             # voltage gain from the stage's input node to the next
             set first [lindex $record($k,$range) 0]
-            set node  [dict get $ports $k node]
-            set in [dict get $first $node]
+            set in [dict get $first [dict get $ports $k node]]
             if {$k == 1} {
-                set in [dict get $first v(src)]
                 set in [list [expr {0.5*[lindex $in 0]}] [expr {0.5*[lindex $in 1]}]]
             }
             set vgain [rf::db20 [rf::cabs [cdiv [dict get $first [dict get $ports $k output]] $in]]]
@@ -225,7 +224,7 @@ proc stage::measure {dir corner} {
         lappend figures chain_ip1db_${range}_dbm $pin chain_ip1db_${range}_bound $bound
     }
 
-    # Stage 1 is shared by both ranges: its Norton current in the low range
+    # Stage 1 is shared by both ranges: its output current in the low range
     # against the high range, in the first level and at worst over all.
     set worst 0.0
     foreach high $table(1,high) low $table(1,low) {

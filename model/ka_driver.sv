@@ -3,8 +3,9 @@
 // =============================================================================
 // Envelopes are complex amplitudes in volts peak: the incident wave at rfin
 // (Pin = |in|^2 / 100 ohm) and the voltage across the 50 ohm load at rfout.
-// Stages 1 and 2 drive Norton currents into the interstage nodes, so the
-// stage gains are in S, A/A and ohm. Every stage follows the law of
+// Between stages the envelope is a current, the interstage node's voltage
+// over the node's small-signal impedance, so the stage gains are in S, A/A
+// and ohm. Every stage follows the law of
 // model/fit.tcl:
 //
 //   u = gain r / sat,   v = (r / expand_at)^2
