@@ -241,6 +241,13 @@ proc rf::cmul {a b} {
     lassign $a ar ai; lassign $b br bi
     list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
 }
+proc rf::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br*$br + $bi*$bi}]
+    if {!($d > 0)} { fail "division by a zero phasor" }
+    list [expr {($ar*$br + $ai*$bi)/$d}] [expr {($ai*$br - $ar*$bi)/$d}]
+}
 proc rf::cabs2 {z} { lassign $z re im; expr {$re*$re + $im*$im} }
 proc rf::cabs  {z} { lassign $z re im; expr {hypot($re, $im)} }
 

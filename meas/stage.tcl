@@ -15,9 +15,9 @@ namespace eval stage {
     variable ranges      {high low}
 
     # drive, input node and output node of each stage's record; stage 1's
-    # input is half its source voltage, the incident wave
+    # input is the incident wave (stage::incident), so it has no node
     variable ports {
-        1 {drive v(src)      node v(src)     output v(xdut.m1) vce vce1}
+        1 {drive v(src)      node {}         output v(xdut.m1) vce vce1}
         2 {drive i(vprobe2)  node v(xdut.m1) output v(xdut.m2) vce vce2}
         3 {drive i(vprobe3)  node v(xdut.m2) output v(out)     vce vce3}
     }
@@ -64,12 +64,10 @@ proc stage::levels {path names vce_name} {
     return $out
 }
 
-proc stage::cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set d [expr {$br*$br + $bi*$bi}]
-    if {!($d > 0)} { rf::fail "division by a zero phasor" }
-    list [expr {($ar*$br + $ai*$bi)/$d}] [expr {($ai*$br - $ar*$bi)/$d}]
+# incident wave at rfin in one level: half the source's open-circuit voltage
+proc stage::incident {level} {
+    lassign [dict get $level v(src)] re im
+    list [expr {0.5*$re}] [expr {0.5*$im}]
 }
 
 proc stage::degrees {z} {
@@ -89,7 +87,7 @@ proc stage::node_impedance {levels drive node what} {
     if {!([rf::cabs $current] > 0)} {
         rf::fail "$what: no 28 GHz current in $drive"
     }
-    cdiv [dict get $first $node] $current
+    rf::cdiv [dict get $first $node] $current
 }
 
 # -----------------------------------------------------------------------------
@@ -110,16 +108,15 @@ proc stage::rows {k levels impedances what} {
     foreach level $levels {
         incr n
         if {$k == 1} {
-            set in [dict get $level v(src)]
-            set in [list [expr {0.5*[lindex $in 0]}] [expr {0.5*[lindex $in 1]}]]
+            set in [incident $level]
         } else {
-            set in [cdiv [dict get $level [dict get $ports $k node]] [lindex $impedances $k-2]]
+            set in [rf::cdiv [dict get $level [dict get $ports $k node]] [lindex $impedances $k-2]]
         }
         set out [dict get $level [dict get $ports $k output]]
-        if {$k < 3} { set out [cdiv $out [lindex $impedances $k-1]] }
+        if {$k < 3} { set out [rf::cdiv $out [lindex $impedances $k-1]] }
         if {!([rf::cabs $in] > 0)} { rf::fail "$what: no 28 GHz drive at level $n" }
         if {!([rf::cabs $out] > 0)} { rf::fail "$what: no 28 GHz output at level $n" }
-        set gain [cdiv $out $in]
+        set gain [rf::cdiv $out $in]
         lappend rows [list [rf::cabs $in] [rf::cabs $out] [degrees $gain] [dict get $level vce]]
     }
     return $rows
@@ -138,18 +135,16 @@ proc stage::write_table {path k range corner rows} {
     close $chan
 }
 
-# Figures of one table: small-signal gain in table units (dB), the greatest
-# expansion, the input at the stage's own 1 dB point, whether that is only
-# a bound, and the collector peak there.
+# Figures of one table: the greatest expansion, whether the stage's own
+# 1 dB point is only a bound, and the collector peak there.
 proc stage::summary {rows} {
     variable compression
     set xs    [lmap row $rows {rf::db20 [lindex $row 0]}]
     set gains [lmap row $rows {rf::db20 [expr {[lindex $row 1]/[lindex $row 0]}]}]
     set vces  [lmap row $rows {lindex $row 3}]
     lassign [rf::compression_point $xs $gains $compression] x1db bound k frac
-    dict create gain_db [lindex $gains 0] \
-        expansion_db [expr {[tcl::mathfunc::max {*}$gains] - [lindex $gains 0]}] \
-        in1db_db $x1db bound $bound vce_v [rf::between $vces $k $frac]
+    dict create expansion_db [expr {[tcl::mathfunc::max {*}$gains] - [lindex $gains 0]}] \
+        bound $bound vce_v [rf::between $vces $k $frac]
 }
 
 # {pin bound} of the chain from stage 1's record: available power at rfin
@@ -161,7 +156,7 @@ proc stage::chain_compression {levels} {
     set n 0
     foreach level $levels {
         incr n
-        set a [expr {0.5*[rf::cabs [dict get $level v(src)]]}]
+        set a [rf::cabs [incident $level]]
         set out [rf::cabs [dict get $level v(out)]]
         if {!($a > 0) || !($out > 0)} { rf::fail "chain: no 28 GHz tone at level $n of stage 1's record" }
         lappend pins  [rf::db10 [expr {$a*$a/100.0/1e-3}]]
@@ -191,8 +186,10 @@ proc stage::measure {dir corner} {
 
     set figures {}
     foreach range $ranges {
-        set z(1) [node_impedance $record(2,$range) i(vprobe2) v(xdut.m1) "stage 2, $range"]
-        set z(2) [node_impedance $record(3,$range) i(vprobe3) v(xdut.m2) "stage 3, $range"]
+        foreach k {2 3} {
+            set z([expr {$k - 1}]) [node_impedance $record($k,$range) [dict get $ports $k drive] \
+                                        [dict get $ports $k node] "stage $k, $range"]
+        }
         lappend figures node1_${range}_ohm [rf::cabs $z(1)] node2_${range}_ohm [rf::cabs $z(2)]
 
         foreach k {1 2 3} {
@@ -202,11 +199,12 @@ proc stage::measure {dir corner} {
 
             # voltage gain from the stage's input node to the next
             set first [lindex $record($k,$range) 0]
-            set in [dict get $first [dict get $ports $k node]]
             if {$k == 1} {
-                set in [list [expr {0.5*[lindex $in 0]}] [expr {0.5*[lindex $in 1]}]]
+                set in [incident $first]
+            } else {
+                set in [dict get $first [dict get $ports $k node]]
             }
-            set vgain [rf::db20 [rf::cabs [cdiv [dict get $first [dict get $ports $k output]] $in]]]
+            set vgain [rf::db20 [rf::cabs [rf::cdiv [dict get $first [dict get $ports $k output]] $in]]]
 
             set s [summary $rows]
             set tag stage${k}_$range
