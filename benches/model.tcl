@@ -57,9 +57,7 @@ proc ngspice {dir title body outputs} {
     if {$failed} {
         rf::fail "$title: ngspice failed ([string trim $msg]), see $log"
     }
-    set chan [open $log r]
-    set text [read $chan]
-    close $chan
+    set text [rf::slurp $log]
     foreach pattern {{\merror\M} aborted {timestep too small} {transient op finished}} {
         if {[regexp -nocase -line "^.*$pattern.*\$" $text line]} {
             rf::fail "$title: \"[string trim $line]\" in $log"
@@ -147,27 +145,29 @@ proc parse_sweep {text} {
 # Coverage of the stage tables
 # -----------------------------------------------------------------------------
 
-# The model is judged only as far as its stage laws were fitted. An input
-# power is covered when stage 1's drive, and the drives that stages 2 and 3
-# then receive (interpolated in the measured tables, log to log), all stay
-# within the levels that each law was fitted to.
-proc log_interp {xs ys x} {
-    set lx [lmap v $xs {expr {log($v)}}]
-    set ly [lmap v $ys {expr {log($v)}}]
-    set l [expr {log($x)}]
-    if {$l <= [lindex $lx 0]} {
-        return [expr {exp([lindex $ly 0] + $l - [lindex $lx 0])}]
-    }
-    expr {exp([rf::interp $lx $ly $l "table"])}
+# The model is judged only as far as its stage laws were fitted, which is
+# every level of each stage's table. An input power is covered when stage
+# 1's drive, and the drives that stages 2 and 3 then receive (interpolated
+# in the measured tables, log to log), all stay within each table's last
+# level. The tables are taken to logarithms once, ahead of the sweep.
+proc log_table {path} {
+    set table [fit::read_table $path]
+    dict create input  [lmap v [dict get $table input]  {expr {log($v)}}] \
+                output [lmap v [dict get $table output] {expr {log($v)}}]
 }
 
 proc covered {tables pin_dbm} {
     global z0
-    set drive [expr {sqrt(2.0*$z0*1e-3*pow(10, $pin_dbm/10.0))}]
+    set drive [expr {log(sqrt(2.0*$z0*1e-3*pow(10, $pin_dbm/10.0)))}]
     foreach table $tables {
-        set inputs [dict get $table input]
+        set inputs  [dict get $table input]
+        set outputs [dict get $table output]
         if {$drive > [lindex $inputs end]} { return 0 }
-        set drive [log_interp $inputs [dict get $table output] $drive]
+        if {$drive <= [lindex $inputs 0]} {
+            set drive [expr {[lindex $outputs 0] + $drive - [lindex $inputs 0]}]
+        } else {
+            set drive [rf::interp $inputs $outputs $drive "table"]
+        }
     }
     return 1
 }
@@ -177,14 +177,9 @@ proc covered {tables pin_dbm} {
 # not drop 1 dB there, the last covered input is a lower bound.
 proc model_compression {fits range pins pouts} {
     global compression
-    set tables {}
-    foreach key [list 1 2_$range 3_$range] {
-        set fit [dict get $fits $key]
-        set table [fit::read_table [dict get $fit table]]
-        set last [expr {[dict get $fit levels] - 1}]
-        lappend tables [dict create input [lrange [dict get $table input] 0 $last] \
-                            output [lrange [dict get $table output] 0 $last]]
-    }
+    set tables [lmap key [list 1 2_$range 3_$range] {
+        log_table [dict get $fits $key table]
+    }]
     set last -1
     foreach pin $pins {
         if {![covered $tables $pin]} { break }
