@@ -7,6 +7,7 @@ package require csv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas rf.tcl]
+source [file join $root benches model.tcl]
 
 set usage "usage: tclsh doc/plots.tcl BUILD_DIR ?-core RUN_DIR? ?-model RUN_DIR?"
 
@@ -600,31 +601,12 @@ proc compression_points {run corner range} {
     list $pins $pouts
 }
 
-# dict range -> {pins pouts}, from the lines "sweep RANGE PIN POUT PHASE"
-# that model/sweep.sv prints
-proc model_sweep {run corner} {
-    global ranges
+# dict range -> {pins pouts} of the model run's sweep.txt, read as the model
+# bench reads it (parse_sweep in benches/model.tcl)
+proc model_curves {run corner} {
     set path [run_file $run model $corner sweep.txt]
-    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    foreach range $ranges { set pins($range) {}; set pouts($range) {} }
-    set lineno 0
-    foreach line [split [rf::slurp $path] \n] {
-        incr lineno
-        set line [string trim $line]
-        if {$line eq "" || [regexp {\$finish called} $line]} { continue }
-        if {![regexp "^sweep (\\S+) ($number) ($number) ($number)\$" $line -> range pin pout]
-                || $range ni $ranges} {
-            rf::fail "$path line $lineno: unexpected line \"$line\""
-        }
-        lappend pins($range) $pin
-        lappend pouts($range) $pout
-    }
-    set curves [dict create]
-    foreach range $ranges {
-        rf::require_rows $pins($range) 2 "$path, $range range"
-        rf::require_increasing $pins($range) "$path: input power of the $range range"
-        dict set curves $range [list $pins($range) $pouts($range)]
-    }
+    set text [rf::slurp $path]
+    if {[catch {parse_sweep $text} curves]} { rf::fail "$path: $curves" }
     return $curves
 }
 
@@ -766,7 +748,7 @@ proc figures {one model_run} {
     # output against input power
     set corner $compression_corner
     set source [bench_source $one compression]
-    set model [model_sweep $model_run $corner]
+    set model [model_curves $model_run $corner]
     set model_name [shown $model_run]
     set curves {}
     set lowest Inf
