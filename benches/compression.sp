@@ -8,6 +8,7 @@
 * of Q2 and Q3 at the core's terminal pins.
 .include ip/ka_driver.sp
 .include benches/fixture.sp
+.include benches/manual.sp
 
 .param fzero  = 28e9
 .param dwell  = 1.5n

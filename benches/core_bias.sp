@@ -4,6 +4,7 @@
 * =============================================================================
 .include ip/ka_driver.sp
 .include benches/fixture.sp
+.include benches/manual.sp
 
 Rport1    in       0        50
 Rport2    out      0        50

@@ -1,8 +1,9 @@
 * =============================================================================
-* fixture.sp   Supply, PTAT references and range drive of every bench
+* fixture.sp   Supplies and PTAT references of every bench
 * =============================================================================
 * The supply comes through 100 pH and 0.2 ohm, the greatest supply impedance
 * the pin table allows, so that feedback through vcc shows in every figure.
+* The logic supply vddd has its own source and wiring.
 * Each reference is PTAT, sourced into its pin with 1 Mohm and 0.1 pF beside it.
 * iref3 is 2.0 mA rather than 1.9 mA because the 0.47 ohm loss of the 40 pH
 * Le3 also drops at DC, and Q3 would lose 5 % of its current.
@@ -12,6 +13,7 @@
 .param iref1_27 = 1.25m
 .param iref2_27 = 0.475m
 .param iref3_27 = 2.0m
+.param irefd_27 = 100u
 .param ratio2   = 1
 .param ratio3   = 1
 
@@ -21,6 +23,9 @@
 Vsupply   vsupply  0        {vdd}
 Lsupply   vsupply  vwire    100p
 Rsupply   vwire    vcc      0.2
+Vlogic    vlogic   0        {vddd}
+Llogic    vlogic   vdwire   100p
+Rlogic    vdwire   vddd     0.2
 
 * -----------------------------------------------------------------------------
 * References
@@ -34,15 +39,11 @@ Cleak2    iref2    0        0.1p
 Biref3    0        iref3    I = {iref3_27/ratio3}*(temper+273.15)/300.15
 Rleak3    iref3    0        1meg
 Cleak3    iref3    0        0.1p
-
-* -----------------------------------------------------------------------------
-* Range drive
-* -----------------------------------------------------------------------------
-* Vrange holds the level, which the operating point alters. The transient
-* bench puts its edges in series with it through Vedges.
-Rrange    rdrive   range    1k
+Birefd    0        irefd    I = {irefd_27}*(temper+273.15)/300.15
+Rleakd    irefd    0        1meg
+Cleakd    irefd    0        0.1p
 
 * -----------------------------------------------------------------------------
 * Device under test
 * -----------------------------------------------------------------------------
-xdut      in       out      vcc  0  iref1  iref2  iref3  range  ka_driver
+xdut      in  out  vcc  vddd  0  iref1  iref2  iref3  irefd  range_sel  sel_high  strong  ka_driver

@@ -5,11 +5,13 @@
 * The idle current is taken from a transient rather than the operating point
 * alone, so a state the operating point reaches falsely does not pass. Each
 * range holds 20 ns, which covers the HBT self-heating, and the last 10 ns of
-* each are averaged. The power counts the vcc current and the three reference
+* each are averaged. The power counts the vcc current and the four reference
 * currents, all at the supply voltage, because on chip the references are
-* drawn from vcc.
+* drawn from vcc, and the vddd current of the boundary cells. The range
+* logic's own power comes from its flow.
 .include ip/ka_driver.sp
 .include benches/fixture.sp
+.include benches/manual.sp
 
 Rport1    in       0        50
 Rload     out      0        50
@@ -19,9 +21,9 @@ Vedges    edges    0        pwl(0 0 20n 0 20.02n {-vdd})
 .include benches/oppoint.sp
 
 .control
-save i(vsupply) v(vsupply) @biref1[i] @biref2[i] @biref3[i]
+save i(vsupply) v(vsupply) i(vlogic) v(vlogic) @biref1[i] @biref2[i] @biref3[i] @birefd[i]
 tran 20p 40n
-let pdc = v(vsupply)*(-i(vsupply) + @biref1[i] + @biref2[i] + @biref3[i])
+let pdc = v(vsupply)*(-i(vsupply) + @biref1[i] + @biref2[i] + @biref3[i] + @birefd[i]) - v(vlogic)*i(vlogic)
 meas tran pdc_high_w avg pdc from=10n to=20n
 meas tran pdc_low_w  avg pdc from=30n to=40n
 let pdc_high_mw = 1000*pdc_high_w

@@ -4,6 +4,7 @@
 * =============================================================================
 .include ip/ka_driver.sp
 .include benches/fixture.sp
+.include benches/manual.sp
 
 * -----------------------------------------------------------------------------
 * Ports and range

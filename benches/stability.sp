@@ -8,6 +8,7 @@
 * the right half plane.
 .include ip/ka_driver.sp
 .include benches/fixture.sp
+.include benches/manual.sp
 
 Rport1    in       0        50
 Rport2    out      0        50

@@ -12,6 +12,7 @@
 * (21 cycles).
 .include ip/ka_driver.sp
 .include benches/fixture.sp
+.include benches/manual.sp
 
 .param fzero = 28e9
 .param dwell = 0.75n

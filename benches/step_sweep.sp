@@ -8,6 +8,7 @@
 * switched units, is printed last as step265_db, step28_db and step315_db.
 .include ip/ka_driver.sp
 .include benches/fixture.sp
+.include benches/manual.sp
 
 Vport1    in       0        dc 0 ac 1 portnum 1 z0 50    $ 50 ohm source port
 Vport2    out      0        dc 0 ac 0 portnum 2 z0 50    $ 50 ohm load port

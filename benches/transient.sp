@@ -8,6 +8,7 @@
 * last 2 ns of each is measured.
 .include ip/ka_driver.sp
 .include benches/fixture.sp
+.include benches/manual.sp
 
 * -----------------------------------------------------------------------------
 * Tone, load and range edges

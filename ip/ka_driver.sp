@@ -1,18 +1,20 @@
 * =============================================================================
-* ka_driver.sp   Top level: core, networks, terminal and port wiring
+* ka_driver.sp   Top level: core, networks, detector, logic boundary
 * =============================================================================
+* The kit's standard cells (sg13g2_buf_*) come from the sign-off header.
 .include ip/passives.sp
 .include ip/input_match.sp
 .include ip/interstage.sp
 .include ip/output_match.sp
+.include ip/ka_driver_detector.sp
 
-.subckt ka_driver rfin rfout vcc gnd iref1 iref2 iref3 range
+.subckt ka_driver rfin rfout vcc vddd gnd iref1 iref2 iref3 irefd range_sel sel_high strong
 
 * -----------------------------------------------------------------------------
 * Drawn core
 * -----------------------------------------------------------------------------
 xcore   rfin b1x cbp b1 c1 e1 m1 b2x b2 c2 e2 m2 b3x b3 c3 e3 c3x rfout
-+       vcc gnd iref1 iref2 iref3 range  ka_driver_core
++       vcc gnd iref1 iref2 iref3 range_core  ka_driver_core
 
 * -----------------------------------------------------------------------------
 * HBT terminal wiring, 5 pH each
@@ -45,6 +47,25 @@ xout    c3w   c3x  vcc gnd output_match lco=350p z0=28 deg=5.7  $ with Csh, abou
 * and -40 C. That raises the range step, and Le2 brings it back to centre.
 xle2    e2d   gnd         inductor_q15 l=30p        $ 5.3 ohm at 28 GHz, near 1/gm of Q2 in the high range; more costs S11 margin
 xle3    e3d   gnd         inductor_q15 l=40p        $ 7 ohm at 28 GHz, about four times 1/gm of Q3
+
+* -----------------------------------------------------------------------------
+* Power detector at m1
+* -----------------------------------------------------------------------------
+xdet    m1    sel_det  strong_det  irefd  vcc  gnd  ka_driver_detector
+
+* -----------------------------------------------------------------------------
+* Logic boundary
+* -----------------------------------------------------------------------------
+* The range logic is a standard-cell block on vddd. Its outputs reach the
+* core's range inverter and the detector's threshold switch through the
+* kit's buffers, and the comparator drives a real cell input on the logic's
+* side. The wires between the blocks keep an estimate of 20 fF each.
+xbrange   range_core  range_sel   vddd  gnd  sg13g2_buf_4    $ about 40 fF of range-inverter gates and the wire
+xbsel     sel_det     sel_high    vddd  gnd  sg13g2_buf_1    $ threshold switch gates of the detector
+xbstrong  strong      strong_det  vddd  gnd  sg13g2_buf_1    $ first cell of the logic that the comparator sees
+Cw_range   range_core  gnd  20f
+Cw_sel     sel_det     gnd  20f
+Cw_strong  strong_det  gnd  20f
 
 * -----------------------------------------------------------------------------
 * RF port wiring
