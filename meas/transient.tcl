@@ -16,19 +16,25 @@ proc window_fit {ts ys f0 tend ncycles} {
     rf::tone_fit $ts $ys $f0 [expr {$tend - $ncycles/$f0}] $ncycles $ppc
 }
 
-# Every whole cycle after the edge is fitted on its own and its amplitude is
-# placed at the middle of the cycle. The settling instant lies where the
-# excess over the tolerance, linear between the last cycle outside and the
-# next, comes to zero. The tolerance is two-sided, so an overshoot that
-# settles back counts as unsettled until it is inside.
+# After the edge the amplitude is read every cycle from two one-cycle fits
+# that start a quarter of a cycle apart, whose phasors are averaged and
+# placed midway between the two windows' centres. A one-cycle fit of a tone whose
+# amplitude slopes takes up to (da/dt) T/(4 pi) into its phasor, with a sign
+# that follows the tone's phase at the window's centre, and the two windows
+# lie half a cycle of 2 f0 apart, so those errors cancel. The settling
+# instant lies where the excess over the tolerance, linear between the last
+# cycle outside and the next, comes to zero. The tolerance is two-sided, so
+# an overshoot that settles back counts as unsettled until it is inside.
 proc settle_time {ts ys f0 tedge tend a_ref tol what} {
     global ppc
     set T [expr {1.0/$f0}]
-    set ncyc [expr {int(floor(($tend - $tedge)*$f0 + 1e-9))}]
+    set ncyc [expr {int(floor(($tend - $tedge)*$f0 - 0.25 + 1e-9))}]
     set excess {}
     for {set j 0} {$j < $ncyc} {incr j} {
-        set fit [rf::tone_fit $ts $ys $f0 [expr {$tedge + $j*$T}] 1 $ppc]
-        lappend excess [expr {abs([rf::db20 [expr {[dict get $fit amp]/$a_ref}]]) - $tol}]
+        set early [rf::tone_fit $ts $ys $f0 [expr {$tedge + $j*$T}] 1 $ppc]
+        set late  [rf::tone_fit $ts $ys $f0 [expr {$tedge + ($j + 0.25)*$T}] 1 $ppc]
+        set amp [expr {0.5*hypot([dict get $early A] + [dict get $late A], [dict get $early B] + [dict get $late B])}]
+        lappend excess [expr {abs([rf::db20 [expr {$amp/$a_ref}]]) - $tol}]
     }
 
     # last cycle outside
@@ -42,7 +48,7 @@ proc settle_time {ts ys f0 tedge tend a_ref tol what} {
     }
     set e0 [lindex $excess $last]
     set e1 [lindex $excess $last+1]
-    set mid0 [expr {($last + 0.5)*$T}]
+    set mid0 [expr {($last + 0.625)*$T}]
     expr {$mid0 + $T*$e0/($e0 - $e1)}
 }
 

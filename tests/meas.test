@@ -705,17 +705,19 @@ test transient-settle-tol {-tol 0.5 and -window 1e-9 on the settling case} -body
         settle_low_ns rel [mt::settle_fall 0.3e-9 0.3 0.1 0.5]]
 } -result {}
 
-# Known miss. At an output phase of 0.7 rad settle_ns and settle_low_ns read
-# 1.2e-3 and 1.0e-3 (relative, about 4 ps) short of the hand values. A one
-# cycle fit of a tone whose amplitude slopes is biased by up to
-# (da/dt) T/(4 pi), depending on the phase, which moves the settling time by
-# up to T/(4 pi) = 2.8 ps.
-test transient-settle-phase {the settling case at output phase 0.7 rad} -constraints knownMiss -body {
-    set dir [mt::tone settle_phase {*}$mt::tone_settle -pout 0.7]
-    mt::check [mt::figures [mt::run transient.tcl $dir]] [list \
-        settle_ns rel [mt::settle_rise 0.5e-9 0.1 0.32 0.2] \
-        settle_low_ns rel [mt::settle_fall 0.3e-9 0.3 0.1 0.2]]
-} -result {}
+# The settling case at an output phase of 0.7 rad, where plain one-cycle
+# fits once read both settling times about 4 ps short, because a
+# tone whose amplitude slopes biases such a fit by up to (da/dt) T/(4 pi)
+# with a sign that follows the phase. The second case moves the phase to
+# 2.2 rad, where the bias had the other sign.
+foreach phase {0.7 2.2} {
+    test transient-settle-phase-$phase "the settling case at output phase $phase rad" -body {
+        set dir [mt::tone settle_phase {*}$mt::tone_settle -pout $phase]
+        mt::check [mt::figures [mt::run transient.tcl $dir]] [list \
+            settle_ns rel [mt::settle_rise 0.5e-9 0.1 0.32 0.2] \
+            settle_low_ns rel [mt::settle_fall 0.3e-9 0.3 0.1 0.2]]
+    } -result {}
+}
 
 # -----------------------------------------------------------------------------
 # Harmonics and spurs
