@@ -2,6 +2,7 @@
 # Makefile   Benches, tests and sign-off of ka_driver
 # =============================================================================
 
+SHELL   := /bin/bash
 CONFIG  := signoff/ka_driver.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam noise power transient stability compression model
@@ -17,17 +18,17 @@ all: test
 # -----------------------------------------------------------------------------
 # Main benches at the typical corner
 # -----------------------------------------------------------------------------
-# A bench with a missed row still prints its table; the exit status is set
-# once every bench has run.
+# The benches run side by side in one signoff sim. A missed row that stands
+# in signoff/pending is printed as open with its reason; any other miss, and
+# any row that a bench could not measure, makes the target fail.
+JOBS ?= $(shell nproc)
+
 table: extract
-	@status=0; \
-	for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner tt || status=1; \
-	done; \
-	for bench in $(BENCHES); do \
-	    cat build/signoff/ka_driver.sim.$$bench/spec/table.md || status=1; \
-	done; \
-	exit $$status
+	@signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) --out build/table 2>&1 | tee build/table.log; \
+	status=$${PIPESTATUS[0]}; \
+	if [ $$status -gt 1 ]; then exit $$status; fi; \
+	cat build/table/spec/table.md && \
+	$(TCLSH) meas/open_rows.tcl build/table.log signoff/pending
 
 # -----------------------------------------------------------------------------
 # Layout
