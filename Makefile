@@ -10,7 +10,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n 
 
 CROSSED := fast_hot_low,fast_hbt_slow_passives,slow_hbt_fast_passives
 
-.PHONY: all table test unit signoff pending crossed layout extract layout-png step-sweep datasheet clean
+.PHONY: all table test unit signoff pending crossed layout extract logic logic-smoke layout-png step-sweep datasheet clean
 
 all: test
 
@@ -19,7 +19,7 @@ all: test
 # -----------------------------------------------------------------------------
 # A bench with a missed row still prints its table; the exit status is set
 # once every bench has run.
-table: extract
+table: extract logic
 	@status=0; \
 	for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt || status=1; \
@@ -53,6 +53,32 @@ layout-png: layout
 	    -rd png=doc/ka_driver_core.png -rd width=900
 
 # -----------------------------------------------------------------------------
+# Range logic for ngspice's d_cosim
+# -----------------------------------------------------------------------------
+# Only the first top-level module is connected, so the logic is compiled
+# alone. The benches name the image as $ROOT/build/range_ctrl/range_ctrl.vvp.
+LOGIC := build/range_ctrl/range_ctrl.vvp
+
+logic: $(LOGIC)
+
+$(LOGIC): rtl/range_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ rtl/range_ctrl.sv
+
+# Loop decisions at hold 0 between the kit's cells. The corners run one at a
+# time, because signoff sim wants a deck run at several corners to use vdd,
+# and the logic runs on vddd alone. The deck counts its own misses, and a
+# run that prints no count fails.
+SMOKE_RUNS := build/signoff/logic.sim.range_ctrl_smoke/spec/range_ctrl_smoke
+
+logic-smoke: logic
+	@for corner in tt slow_hot slow_cold fast_cold; do \
+	    signoff sim benches/logic.toml range_ctrl_smoke --corner $$corner || exit 1; \
+	    grep -Eq '^smoke_misses = 0\.0+e\+00$$' $(SMOKE_RUNS)/$$corner/run.log || \
+	        { echo "range_ctrl_smoke misses at $$corner"; exit 1; }; \
+	done
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 test: unit signoff pending
@@ -60,7 +86,7 @@ test: unit signoff pending
 unit:
 	$(TCLSH) tests/all.tcl
 
-signoff: extract
+signoff: extract logic
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
