@@ -8,8 +8,8 @@
 * coupling MIM (idrive2 at m1, idrive3 at m2), so that node sees the earlier
 * stage's own output impedance and the later stages as load, while rfin stays
 * terminated in 50 ohm. The caller sets all three, leaving two at zero, and
-* the number of levels. The drive rises in 2 dB steps, each held for dwell
-* (21 cycles).
+* the number of levels in each range. The drive rises in 2 dB steps, each
+* held for dwell (21 cycles).
 .include ip/ka_driver.sp
 .include benches/fixture.sp
 .include benches/manual.sp
@@ -17,7 +17,8 @@
 .param fzero = 28e9
 .param dwell = 0.75n
 .param omega = {2*3.141592654*fzero}
-.csparam tstop = {levels*dwell}
+.csparam tstop_high = {levels_high*dwell}
+.csparam tstop_low  = {levels_low*dwell}
 
 Bsource   src      0        V = {vdrive}*pow(10, 0.1*floor(time/{dwell}))*sin({omega}*time)
 Rsource   src      in       50
@@ -39,7 +40,7 @@ option numdgt=7
 save v(src) i(vprobe2) i(vprobe3) v(xdut.m1) v(xdut.m2) v(out) v(xdut.c1) v(xdut.e1) v(xdut.c2) v(xdut.e2) v(xdut.c3) v(xdut.e3)
 
 alter vrange dc = $range_high
-tran 1p $&tstop 0 1p
+tran 1p $&tstop_high 0 1p
 let vce1 = v(xdut.c1) - v(xdut.e1)
 let vce2 = v(xdut.c2) - v(xdut.e2)
 let vce3 = v(xdut.c3) - v(xdut.e3)
@@ -47,7 +48,7 @@ wrdata stage_high.dat v(src) i(vprobe2) i(vprobe3) v(xdut.m1) v(xdut.m2) v(out) 
 destroy
 
 alter vrange dc = 0
-tran 1p $&tstop 0 1p
+tran 1p $&tstop_low 0 1p
 let vce1 = v(xdut.c1) - v(xdut.e1)
 let vce2 = v(xdut.c2) - v(xdut.e2)
 let vce3 = v(xdut.c3) - v(xdut.e3)

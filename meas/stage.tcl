@@ -205,34 +205,29 @@ proc stage::measure {dir corner} {
                 set in [dict get $first [dict get $ports $k node]]
             }
             set vgain [rf::db20 [rf::cabs [rf::cdiv [dict get $first [dict get $ports $k output]] $in]]]
-
-            set s [summary $rows]
             set tag stage${k}_$range
-            lappend figures ${tag}_voltage_gain_db $vgain \
-                ${tag}_expansion_db [dict get $s expansion_db] \
+            lappend figures ${tag}_voltage_gain_db $vgain
+
+            # Stage 1's law is fitted in the high range alone, and its
+            # low-range record holds only the small-signal levels.
+            if {$k == 1 && $range eq "low"} { continue }
+            set s [summary $rows]
+            lappend figures ${tag}_expansion_db [dict get $s expansion_db] \
                 ${tag}_vce_peak_v   [dict get $s vce_v] \
                 ${tag}_bound        [dict get $s bound]
         }
     }
 
-    # Stage 1's record is also the whole chain driven from rfin, so its
-    # transducer gain gives the transistors' own input 1 dB point.
-    foreach range $ranges {
-        lassign [chain_compression $record(1,$range)] pin bound
-        lappend figures chain_ip1db_${range}_dbm $pin chain_ip1db_${range}_bound $bound
-    }
+    # Stage 1's high-range record is also the whole chain driven from rfin,
+    # so its transducer gain gives the transistors' own input 1 dB point.
+    lassign [chain_compression $record(1,high)] pin bound
+    lappend figures chain_ip1db_high_dbm $pin chain_ip1db_high_bound $bound
 
-    # Stage 1 is shared by both ranges: its output current in the low range
-    # against the high range, in the first level and at worst over all.
-    set worst 0.0
-    foreach high $table(1,high) low $table(1,low) {
-        set d [rf::db20 [expr {[lindex $low 1]/[lindex $high 1]}]]
-        if {abs($d) > abs($worst)} { set worst $d }
-    }
+    # Stage 1 is shared by both ranges: its small-signal output current in
+    # the low range against the high range.
     set high [lindex $table(1,high) 0]
     set low  [lindex $table(1,low) 0]
-    lappend figures stage1_shared_small_db [rf::db20 [expr {[lindex $low 1]/[lindex $high 1]}]] \
-        stage1_shared_worst_db $worst
+    lappend figures stage1_shared_small_db [rf::db20 [expr {[lindex $low 1]/[lindex $high 1]}]]
     return $figures
 }
 

@@ -441,15 +441,6 @@ proc fit::judged_errors {law levels path} {
         [dict filter $levels key levels judged in1db in1db_bound] [dict create table $path]
 }
 
-# A fit held against another table, such as stage 1's fit against its
-# low-range table. Returns the errors and level counts of that table as
-# fit::stage does, without the law.
-proc fit::check {fit path} {
-    set levels [fitted_levels $path]
-    set law [dict filter $fit script {key value} {expr {$key in $::fit::names}}]
-    dict remove [judged_errors $law $levels $path] {*}$::fit::names table
-}
-
 # =============================================================================
 # Parameter file
 # =============================================================================

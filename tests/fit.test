@@ -209,21 +209,6 @@ test fit-wrapped-phase {a phase that crosses 180 deg is unwrapped before the fit
         resid_deg  abs 0.0 0.01]
 } -result {}
 
-test fit-check-self {a fit held against its own table matches it} -body {
-    set fit [ft::fit fit_rapp.tbl]
-    ft::check [fit::check $fit [ft::case fit_rapp.tbl]] [list \
-        resid_db  abs 0.0 0.001 \
-        resid_deg abs 0.0 0.01 \
-        judged    exact 12 0]
-} -result {}
-
-test fit-check-double {a fit held against the doubled table misses it by 6.02 dB} -body {
-    set fit [ft::fit fit_rapp.tbl]
-    ft::check [fit::check $fit [ft::case fit_rapp_double.tbl]] [list \
-        resid_db  abs [expr {20.0*log10(2.0)}] 0.001 \
-        resid_deg abs 0.0 0.01]
-} -result {}
-
 # -----------------------------------------------------------------------------
 # Failures
 # -----------------------------------------------------------------------------

@@ -169,22 +169,12 @@ test stage-chain-point {the chain's 1 dB point from stage 1's record} -body {
     set a1 [expr {0.02*pow(10, 0.3)}]
     set pin [expr {10*log10($a1*$a1/100.0/1e-3) + 1.0}]
     list [st::near [st::figure $result chain_ip1db_high_dbm] $pin 0.05] \
-         [st::figure $result chain_ip1db_high_bound] [st::figure $result chain_ip1db_low_bound]
-} -result {1 0 0}
+         [st::figure $result chain_ip1db_high_bound]
+} -result {1 0}
 
 test stage-shared-small {stage 1's low-range current against the high range} -body {
     set dir [st::make shared -low1 0.9]
     st::near [st::figure [st::run $dir] stage1_shared_small_db] [st::db 0.9] 0.002
-} -result 1
-
-test stage-shared-worst-last {the worst difference is taken where it is, last level} -body {
-    set dir [st::make worst_last -low1 1.2 -last1 0.25]
-    st::near [st::figure [st::run $dir] stage1_shared_worst_db] [st::db 0.3] 0.002
-} -result 1
-
-test stage-shared-worst-first {the worst difference is taken where it is, first level} -body {
-    set dir [st::make worst_first -low1 0.25 -last1 2]
-    st::near [st::figure [st::run $dir] stage1_shared_worst_db] [st::db 0.25] 0.002
 } -result 1
 
 # -----------------------------------------------------------------------------
