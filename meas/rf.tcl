@@ -428,6 +428,58 @@ proc rf::crossings {ts vs level} {
     return $out
 }
 
+# Changes of a logic level between the levels lo and hi. A change is taken
+# where the signal passes the far level (hi rising, lo falling) and is timed
+# at its last crossing of the midpoint before that. An excursion past the near
+# level that turns back before the far one is a runt, listed by its first
+# sample past the near level and never taken as a change. The signal must
+# start outside the band, because its first state would otherwise be a guess.
+# Returns a dict: start (0 or 1), changes ({time rising|falling} ...), runts.
+proc rf::changes {ts vs lo hi what} {
+    set mid [expr {0.5*($lo + $hi)}]
+    set t0 [lindex $ts 0]
+    set v0 [lindex $vs 0]
+    if {$v0 > $lo && $v0 <= $hi} {
+        fail "$what starts at [format %g $v0], between the levels $lo and $hi"
+    }
+    set state [expr {$v0 > $hi}]
+    set start $state
+    set changes {}
+    set runts {}
+    set tmid {}
+    set out {}
+    foreach t [lrange $ts 1 end] v [lrange $vs 1 end] {
+        set tc [expr {$v == $v0 ? $t : $t0 + ($t - $t0)*($mid - $v0)/($v - $v0)}]
+        if {$state == 0} {
+            if {$v0 <= $mid && $v > $mid} { set tmid $tc }
+            if {$v > $hi} {
+                lappend changes [list $tmid rising]
+                set state 1
+                set out {}
+            } elseif {$v > $lo} {
+                if {$out eq ""} { set out $t }
+            } elseif {$out ne ""} {
+                lappend runts $out
+                set out {}
+            }
+        } else {
+            if {$v0 > $mid && $v <= $mid} { set tmid $tc }
+            if {$v <= $lo} {
+                lappend changes [list $tmid falling]
+                set state 0
+                set out {}
+            } elseif {$v <= $hi} {
+                if {$out eq ""} { set out $t }
+            } elseif {$out ne ""} {
+                lappend runts $out
+                set out {}
+            }
+        }
+        set t0 $t; set v0 $v
+    }
+    dict create start $start changes $changes runts $runts
+}
+
 # =============================================================================
 # Compression
 # =============================================================================

@@ -83,8 +83,9 @@ proc mt::figures {result} {
 }
 
 # Each expected figure is a triple {name kind want}. A db figure must lie
-# within 0.01 dB, a rel figure within 1e-3 relative. The result lists the
-# mismatches and is empty when every figure is as expected.
+# within 0.01 dB, a rel figure within 1e-3 relative, a sample figure (ns)
+# within 0.25 ps. The result lists the mismatches and is empty when every
+# figure is as expected.
 proc mt::check {figs expect} {
     set bad {}
     foreach {name kind want} $expect {
@@ -94,10 +95,11 @@ proc mt::check {figs expect} {
         }
         set got [dict get $figs $name]
         switch $kind {
-            db    { set ok [expr {abs($got - $want) <= 0.01}] }
-            rel   { set ok [expr {abs($got - $want) <= 1e-3*abs($want)}] }
-            exact { set ok [expr {$got == $want}] }
-            below { set ok [expr {$got < $want}] }
+            db     { set ok [expr {abs($got - $want) <= 0.01}] }
+            rel    { set ok [expr {abs($got - $want) <= 1e-3*abs($want)}] }
+            sample { set ok [expr {abs($got - $want) <= 0.25e-3}] }
+            exact  { set ok [expr {$got == $want}] }
+            below  { set ok [expr {$got < $want}] }
             default { error "kind $kind" }
         }
         if {!$ok} {
@@ -654,18 +656,34 @@ proc mt::tone {name args} {
 # gain into the 50 ohm load
 proc mt::gain {a asrc} { expr {20*log10(2.0*$a/$asrc)} }
 
-# Residual case with instant steps. A 2 f0 tone of 0.01 is added while low,
-# where the tone is 0.1, so residual_low_dbc is -20 dBc. Linear resampling
-# trims a tone by about (w h)^2/12, and the mean step of 0.2 ps keeps the
-# 56 GHz tone within 0.01 dB.
+# figures a run must leave out
+proc mt::absent {figs names} {
+    set bad {}
+    foreach name $names {
+        if {[dict exists $figs $name]} { lappend bad "$name = [dict get $figs $name], expected none" }
+    }
+    join $bad "; "
+}
+
+# The generator's default record steps expect at 4 and 10 ns and ends at
+# 16 ns. The input is 0.02, 0.05 and 0.02, and the final windows read 0.3
+# (first high), 0.1 (low) and 0.32 (high) at the output. The range starts
+# low and changes 0.75, 1.25 and 1.5 ns after each interval's start, with
+# instant gain steps.
+
+# Residual case. A 2 f0 tone of 0.01 is added in the low interval, where the
+# tone is 0.1, so residual_low_dbc is -20 dBc. Linear resampling trims a
+# tone by about (w h)^2/12, and the mean step of 0.2 ps keeps the 56 GHz
+# tone within 0.01 dB.
 set mt::tone_resid {-a2 0.01 -h 0.2e-12 -pout 1.1 -psrc 0.3}
 
-# Settling case. The amplitudes are 0.3 (first high), 0.1 (low) and 0.32
-# (high), the fall settles with a time constant of 0.3 ns and the rise with
-# 0.5 ns. The edges at 2.5 and 8.5 ns fall on whole cycles of 28 GHz and the
-# record ends at 16.5 ns. The output phase is 0, which centres every cycle fit
-# on a crest, where a sloping envelope adds nothing to the fitted amplitude.
-set mt::tone_settle {-taudown 0.3e-9 -tauup 0.5e-9 -e1 2.5e-9 -e2 8.5e-9 -tend 16.5e-9 -h 0.3e-12}
+# Settling case. The fall settles with a time constant of 0.3 ns from 0.3 to
+# 0.1 and the rise with 0.5 ns from 0.1 to 0.32. The falling and rising
+# edges at 4.5 and 11 ns fall on whole cycles of 28 GHz, and the record
+# ends at 19 ns. The output phase is 0, which centres every cycle fit on a
+# crest, where a sloping envelope adds nothing to the fitted amplitude.
+set mt::tone_settle {-steps {4e-9 10.5e-9} -tend 19e-9 -edges {1e-9 4.5e-9 11e-9}
+                     -taus {0 0.3e-9 0.5e-9} -h 0.3e-12}
 
 # settling by hand (ns)
 proc mt::settle_rise {tau al ah tol} {
@@ -678,20 +696,29 @@ proc mt::settle_fall {tau ah1 al tol} {
 test transient-names {transient.tcl prints exactly its figures} -body {
     set mt::dir_resid [mt::tone resid {*}$mt::tone_resid]
     dict keys [mt::figures [mt::run transient.tcl $mt::dir_resid]]
-} -result {gain_high_db gain_first_high_db gain_low_db step_db settle_ns settle_low_ns residual_low_dbc residual_high_dbc hd2_low_dbc hd3_low_dbc spur_low_dbc hd2_high_dbc hd3_high_dbc spur_high_dbc}
+} -result {loop_errors intervals range_runts decision_1_ns decision_2_ns decision_3_ns gain_high_db gain_first_high_db gain_low_db settle_ns settle_low_ns residual_low_dbc residual_high_dbc hd2_low_dbc hd3_low_dbc spur_low_dbc hd2_high_dbc hd3_high_dbc spur_high_dbc}
 
-test transient-residual {gains 21.58, 12.04, 22.14 dB; a -20 dBc second tone while low} -body {
+test transient-residual {gains 29.54, 12.04, 30.10 dB; a -20 dBc second tone while low} -body {
     mt::check [mt::figures [mt::run transient.tcl $mt::dir_resid]] [list \
-        gain_high_db db [mt::gain 0.32 0.05] gain_first_high_db db [mt::gain 0.3 0.05] \
-        gain_low_db db [mt::gain 0.1 0.05] step_db db [expr {20*log10(3.2)}] \
+        gain_high_db db [mt::gain 0.32 0.02] gain_first_high_db db [mt::gain 0.3 0.02] \
+        gain_low_db db [mt::gain 0.1 0.05] \
         settle_ns exact 0 settle_low_ns exact 0 \
         residual_low_dbc db -20.0 residual_high_dbc below -60]
+} -result {}
+
+# The range's midpoint crossings lie on linear 20 ps edges, so each decision
+# must come out within one sample (0.25 ps) of its hand value.
+test transient-decisions {three decisions at 0.75, 1.25 and 1.5 ns, no error} -body {
+    mt::check [mt::figures [mt::run transient.tcl $mt::dir_resid]] [list \
+        loop_errors exact 0 intervals exact 3 range_runts exact 0 \
+        decision_1_ns sample 0.75 decision_2_ns sample 1.25 decision_3_ns sample 1.5]
 } -result {}
 
 test transient-settle {exponential settling, tau 0.5 ns up and 0.3 ns down, tol 0.2 dB} -body {
     set mt::dir_settle [mt::tone settle {*}$mt::tone_settle]
     mt::check [mt::figures [mt::run transient.tcl $mt::dir_settle]] [list \
-        gain_high_db db [mt::gain 0.32 0.05] gain_first_high_db db [mt::gain 0.3 0.05] \
+        loop_errors exact 0 decision_2_ns sample 0.5 decision_3_ns sample 0.5 \
+        gain_high_db db [mt::gain 0.32 0.02] gain_first_high_db db [mt::gain 0.3 0.02] \
         gain_low_db db [mt::gain 0.1 0.05] \
         settle_ns rel [mt::settle_rise 0.5e-9 0.1 0.32 0.2] \
         settle_low_ns rel [mt::settle_fall 0.3e-9 0.3 0.1 0.2] \
@@ -700,7 +727,7 @@ test transient-settle {exponential settling, tau 0.5 ns up and 0.3 ns down, tol 
 
 test transient-settle-tol {-tol 0.5 and -window 1e-9 on the settling case} -body {
     mt::check [mt::figures [mt::run transient.tcl $mt::dir_settle -tol 0.5 -window 1e-9]] [list \
-        gain_high_db db [mt::gain 0.32 0.05] gain_low_db db [mt::gain 0.1 0.05] \
+        gain_high_db db [mt::gain 0.32 0.02] gain_low_db db [mt::gain 0.1 0.05] \
         settle_ns rel [mt::settle_rise 0.5e-9 0.1 0.32 0.5] \
         settle_low_ns rel [mt::settle_fall 0.3e-9 0.3 0.1 0.5]]
 } -result {}
@@ -745,7 +772,7 @@ proc mt::expect_harm_low {} {
 test transient-harmonics-low {-7 dBc second harmonic and a -40 dBc spur at 3 GHz while low} -body {
     set mt::dir_harm [mt::tone harm_low {*}$mt::tone_harm_low]
     mt::check [mt::figures [mt::run transient.tcl $mt::dir_harm]] [concat [list \
-        gain_high_db db [mt::gain 0.32 0.05] gain_low_db db [mt::gain 0.1 0.05] \
+        gain_high_db db [mt::gain 0.32 0.02] gain_low_db db [mt::gain 0.1 0.05] \
         settle_ns exact 0 settle_low_ns exact 0] [mt::expect_harm_low]]
 } -result {}
 
@@ -777,15 +804,106 @@ foreach {name grid} {
 }
 
 test transient-not-settled {fails when v(out) is still moving at the end (tau 5 ns)} -body {
-    set dir [mt::tone slow -tauup 5e-9 -h 1e-12]
+    set dir [mt::tone slow -taus {0 0 5e-9} -h 1e-12]
     mt::fails [mt::run transient.tcl $dir] {still outside}
 } -result {}
 
+# -----------------------------------------------------------------------------
+# Loop errors
+# -----------------------------------------------------------------------------
+# A short record: expect steps at 3 and 6 ns, the record ends at 9 ns, and
+# the windows are 1 ns long. The good loop changes the range at 0.5, 3.75
+# and 7 ns. With the range held low through the third interval the final
+# window reads the low range's gain there, 20 dB.
+
+set mt::loop {-steps {3e-9 6e-9} -tend 9e-9 -h 1e-12}
+
+proc mt::loop_case {name args} {
+    set dir [tone loop_$name {*}$mt::loop {*}$args]
+    figures [run transient.tcl $dir -window 1e-9]
+}
+
+test transient-loop-good {the short record: three decisions, no error} -body {
+    set figs [mt::loop_case good -edges {0.5e-9 3.75e-9 7e-9}]
+    mt::check $figs [list loop_errors exact 0 range_runts exact 0 \
+        decision_1_ns sample 0.5 decision_2_ns sample 0.75 decision_3_ns sample 1.0 \
+        gain_high_db db [mt::gain 0.32 0.02] gain_low_db db [mt::gain 0.1 0.05]]
+} -result {}
+
+test transient-loop-missing-last {the range stays low through the third interval: one error, no third decision} -body {
+    set figs [mt::loop_case missing_last -edges {0.5e-9 3.75e-9}]
+    list [mt::check $figs [list loop_errors exact 1 \
+            decision_1_ns sample 0.5 decision_2_ns sample 0.75 \
+            gain_high_db db 20.0 gain_first_high_db db [mt::gain 0.3 0.02]]] \
+        [mt::absent $figs {decision_3_ns settle_ns}]
+} -result {{} {}}
+
+test transient-loop-missing-first {the range stays low through the first interval: one error, no first decision} -body {
+    set figs [mt::loop_case missing_first -edges {7e-9}]
+    list [mt::check $figs [list loop_errors exact 1 decision_3_ns sample 1.0 \
+            gain_first_high_db db 20.0 gain_high_db db [mt::gain 0.32 0.02]]] \
+        [mt::absent $figs {decision_1_ns decision_2_ns settle_low_ns}]
+} -result {{} {}}
+
+test transient-loop-toggle {a toggle back and forth after the second decision is one error} -body {
+    set figs [mt::loop_case toggle -edges {0.5e-9 3.75e-9 4.25e-9 4.5e-9 7e-9}]
+    mt::check $figs [list loop_errors exact 1 range_runts exact 0 \
+        decision_2_ns sample 0.75 decision_3_ns sample 1.0]
+} -result {}
+
+test transient-loop-toggle-twice {two toggles in one interval are two errors} -body {
+    set figs [mt::loop_case toggle_twice -edges {0.5e-9 3.75e-9 4.0e-9 4.25e-9 4.5e-9 4.75e-9 7e-9}]
+    mt::check $figs [list loop_errors exact 2 decision_2_ns sample 0.75]
+} -result {}
+
+test transient-loop-reversal {the range goes low and back high in the second interval: one error} -body {
+    set figs [mt::loop_case reversal -edges {0.5e-9 3.75e-9 4.5e-9}]
+    list [mt::check $figs [list loop_errors exact 1 decision_2_ns sample 0.75 \
+            gain_low_db db [mt::gain 0.3 0.05]]] \
+        [mt::absent $figs {decision_3_ns settle_low_ns settle_ns}]
+} -result {{} {}}
+
+test transient-loop-swapped-range {the range starts high and ends opposite to expect in every interval} -body {
+    set figs [mt::loop_case swapped_range -range0 1 -edges {0.5e-9 3.75e-9 7e-9}]
+    list [mt::check $figs [list loop_errors exact 3 \
+            gain_first_high_db db 20.0 gain_low_db db [mt::gain 0.3 0.05] gain_high_db db 20.0]] \
+        [mt::absent $figs {decision_1_ns decision_2_ns decision_3_ns settle_ns settle_low_ns}]
+} -result {{} {}}
+
+test transient-loop-swapped-expect {expect inverted against a good range: every interval ends wrong} -body {
+    set figs [mt::loop_case swapped_expect -expect {0 1 0} -edges {0.5e-9 3.75e-9 7e-9}]
+    mt::check $figs [list loop_errors exact 3]
+} -result {}
+
+test transient-loop-runts {runts past the near level only, one rising and one falling: no error} -body {
+    set figs [mt::loop_case runts -edges {0.5e-9 3.75e-9 7e-9} \
+        -runts {4.5e-9 0.5 0.2e-9 7.5e-9 -0.5 0.2e-9}]
+    mt::check $figs [list loop_errors exact 0 range_runts exact 2 \
+        decision_2_ns sample 0.75 decision_3_ns sample 1.0]
+} -result {}
+
+test transient-loop-runt-full {a runt past both levels after the second decision is one error} -body {
+    set figs [mt::loop_case runt_full -edges {0.5e-9 3.75e-9 7e-9} -runts {4.5e-9 0.9 0.2e-9}]
+    mt::check $figs [list loop_errors exact 1 range_runts exact 0 decision_2_ns sample 0.75]
+} -result {}
+
+test transient-loop-ends-between {the range sags to 0.5 at the record's end: one error} -body {
+    set figs [mt::loop_case ends_between -edges {0.5e-9 3.75e-9 7e-9} -runts {8.99e-9 -0.5 1e-9}]
+    mt::check $figs [list loop_errors exact 1 range_runts exact 0]
+} -result {}
+
+# -----------------------------------------------------------------------------
+# Failures
+# -----------------------------------------------------------------------------
+
 foreach {name gen args pattern} {
-    three-edges   {-e3 13e-9 -h 1e-12}  {}                {must fall once then rise once, found: falling, rising, falling}
-    rise-first    {-vhigh -1.2 -h 1e-12} {}               {must fall once then rise once, found: rising, falling}
-    still-pin     {-vhigh 0 -h 1e-12}    {}               {never moves}
-    long-window   {-h 1e-12}             {-window 5e-9}   {first_high interval .* shorter than the window}
+    late-decision {-steps {3e-9 6e-9} -tend 9e-9 -edges {0.5e-9 3.75e-9 8.5e-9} -h 1e-12}
+                  {-window 1e-9}    {range changes at 8.500 ns, inside the final window of interval 3 \(high\)}
+    range-between {-range0 0.5 -h 1e-12}  {}   {range starts at 0.5, between the levels 0.3 and 0.7}
+    no-step       {-steps {} -expect {1} -h 1e-12}  {}   {expect never changes}
+    no-expect     {-drop expect -h 1e-12}  {}  {no column expect}
+    no-range      {-drop range -h 1e-12}   {}  {no column range}
+    long-window   {-h 1e-12}             {-window 5e-9}   {interval 1 \(first_high\) lasts 4.000 ns, shorter than the window}
     few-cycles    {-h 1e-12}             {-window 1e-10}  {holds 2 cycle\(s\).* at least 4}
     bad-option    {-h 1e-12}             {-tol x}         {positive number}
     coarse-grid   {-h 4e-12}             {}               {too coarse for 1.12e\+11 Hz}
@@ -798,8 +916,8 @@ foreach {name gen args pattern} {
 foreach {name file pattern} {
     empty        tr_empty.dat        {empty file}
     header-only  tr_header_only.dat  {header only}
-    nonnumeric   tr_nonnumeric.dat   {"1.2e-1O" is not a number}
-    short-row    tr_short_row.dat    {3 fields, the header has 4}
+    nonnumeric   tr_nonnumeric.dat   {"1\.0e\+0O" is not a number}
+    short-row    tr_short_row.dat    {4 fields, the header has 5}
 } {
     test transient-bad-$name "transient.tcl fails on $file" -body {
         mt::fails [mt::run transient.tcl [mt::folder tr_bad [list transient.dat [mt::case $file]]]] $pattern
