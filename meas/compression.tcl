@@ -1,5 +1,5 @@
 # =============================================================================
-# compression.tcl   Input 1 dB compression of ka_driver at 28 GHz
+# compression.tcl   Input compression and comparator trips at 28 GHz
 # =============================================================================
 
 source [file join [file dirname [file normalize [info script]]] rf.tcl]
@@ -7,11 +7,14 @@ source [file join [file dirname [file normalize [info script]]] rf.tcl]
 set ppc            64
 set z0             50.0
 set min_levels     4
-set min_rise_db    0.5
+set min_rise_db    0.25   ;# half the finest grid step, see check_levels
 set small_signal   0.2
 set compression    1.0
 set known_ranges   {high low}
 set collectors     {vce_q2 vce_q3}
+set strong_level   0.5
+set monotonic_db   1.0
+set trips          {high up low down}
 
 # -----------------------------------------------------------------------------
 # Options
@@ -53,26 +56,29 @@ proc split_options {argv} {
 # Levels of one range
 # -----------------------------------------------------------------------------
 
-# Returns {pins gains peaks}: input power (dBm) and transducer gain (dB) of
-# every whole dwell in the record, and for each dwell the greatest
-# collector-emitter voltage of Q2 and Q3 in its window, as {q2 q3}.
+# Returns {pins gains peaks reads}: input power (dBm) and transducer gain
+# (dB) of every whole dwell in the record, for each dwell the greatest
+# collector-emitter voltage of Q2 and Q3 in its window, as {q2 q3}, and the
+# comparator's reading in that window.
 proc measure_levels {path f0 dwell window} {
     global ppc z0 min_levels collectors
 
-    set tbl [rf::read_table $path]
-    set t   [rf::column $tbl time]
-    set src [rf::column $tbl v(src)]
-    set out [rf::column $tbl v(out)]
-    set vce [lmap name $collectors {rf::column $tbl $name}]
-    if {[catch {rf::drop_repeats $t $src $out {*}$vce} cols]} {
+    set tbl    [rf::read_table $path]
+    set t      [rf::column $tbl time]
+    set src    [rf::column $tbl v(src)]
+    set out    [rf::column $tbl v(out)]
+    set vce    [lmap name $collectors {rf::column $tbl $name}]
+    set strong [rf::column $tbl strong]
+    if {[catch {rf::drop_repeats $t $src $out $strong {*}$vce} cols]} {
         rf::fail "$path: time: $cols"
     }
-    set vce [lassign $cols t src out]
+    set vce [lassign $cols t src out strong]
     rf::require_rows $t 2 $path
 
     set pins  {}
     set gains {}
     set peaks {}
+    set reads {}
     set k 0
     foreach w [rf::dwell_windows $t $f0 $dwell $window $min_levels $path] {
         lassign $w from ncyc
@@ -85,14 +91,17 @@ proc measure_levels {path f0 dwell window} {
         lappend pins  [rf::db10 [expr {$a_src*$a_src/(8.0*$z0)/1e-3}]]
         lappend gains [rf::db20 [expr {2.0*$a_out/$a_src}]]
         lappend peaks [lmap v $vce {rf::window_max $t $v $from $end}]
+        lappend reads [reading $t $strong $from $end "$path: level $k"]
     }
-    list $pins $gains $peaks
+    list $pins $gains $peaks $reads
 }
 
 # -----------------------------------------------------------------------------
 # Checks on the levels
 # -----------------------------------------------------------------------------
 
+# Levels 0.5 dB apart near the thresholds read up to a few thousandths of a
+# dB less from their fits, so the least rise accepted is half that step.
 proc check_levels {path pins gains} {
     global min_rise_db small_signal
     for {set k 1} {$k < [llength $pins]} {incr k} {
@@ -121,6 +130,59 @@ proc peaks_at {peaks k frac} {
 }
 
 # -----------------------------------------------------------------------------
+# Comparator
+# -----------------------------------------------------------------------------
+
+# A level reads strong when the comparator stays above 0.5 through its
+# window, weak when it stays at or below, and toggles otherwise.
+proc reading {ts vs from to what} {
+    global strong_level
+    set above 0
+    set below 0
+    foreach t $ts v $vs {
+        if {$t < $from || $t > $to} { continue }
+        if {$v > $strong_level} { incr above } else { incr below }
+    }
+    if {$above + $below == 0} { rf::fail "$what: no sample of strong in the window" }
+    if {$below == 0} { return strong }
+    if {$above == 0} { return weak }
+    return toggles
+}
+
+# The trip lies midway between the last level that reads weak and the first
+# level after it that reads strong, and its resolution is half their
+# spacing. Levels that toggle between them are passed over, so a lone
+# toggling level lies about at the trip. Returns {pin bound res}. A record
+# in which strong never reads 1 gives its last level as a lower bound
+# (bound 1), and one with no weak level below the first strong one gives
+# that level as an upper bound (bound -1). A bound has no resolution.
+proc trip_point {pins reads} {
+    set first [lsearch -exact $reads strong]
+    if {$first < 0} {
+        return [list [lindex $pins end] 1 {}]
+    }
+    set weak [lsearch -exact -all [lrange $reads 0 $first-1] weak]
+    if {[llength $weak] == 0} {
+        return [list [lindex $pins $first] -1 {}]
+    }
+    set below [lindex $pins [lindex $weak end]]
+    set above [lindex $pins $first]
+    list [expr {0.5*($below + $above)}] 0 [expr {0.5*($above - $below)}]
+}
+
+# Levels at or above the trip plus 1 dB that do not read strong. The
+# millidecibel of slack keeps a level on that edge from dropping out on the
+# rounding of its fitted input.
+proc weak_above {pins reads trip} {
+    global monotonic_db
+    set count 0
+    foreach pin $pins read $reads {
+        if {$pin >= $trip + $monotonic_db - 1e-3 && $read ne "strong"} { incr count }
+    }
+    return $count
+}
+
+# -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
 
@@ -141,7 +203,7 @@ rf::run compression {
 
     foreach range $ranges {
         set path [rf::datafile compression_$range.dat]
-        lassign [measure_levels $path $f0 $dwell $window] pins gains peaks
+        lassign [measure_levels $path $f0 $dwell $window] pins gains peaks reads
         check_levels $path $pins $gains
         lassign [rf::compression_point $pins $gains $compression] ip1db bound k frac
         lassign [peaks_at $peaks $k $frac] vce_q2 vce_q3
@@ -158,5 +220,27 @@ rf::run compression {
         rf::figure vce_q2_${range}_v     $vce_q2
         rf::figure vce_q3_${range}_v     $vce_q3
         rf::figure vce_peak_${range}_v   [expr {max($vce_q2, $vce_q3)}]
+
+        # Weak levels above the trip are not counted when strong never
+        # reads 1, because the count would pass for want of a trip.
+        set way [dict get $trips $range]
+        lassign [trip_point $pins $reads] pin($range) trip_bound($range) res
+        set p1db_bound($range) $bound
+        set p1db($range) $ip1db
+        rf::figure pin_${way}_dbm   $pin($range)
+        rf::figure pin_${way}_bound $trip_bound($range)
+        if {$res ne ""} { rf::figure pin_${way}_res_db $res }
+        if {$trip_bound($range) != 1} {
+            rf::figure weak_above_${way}_${range} [weak_above $pins $reads $pin($range)]
+        }
+    }
+
+    # Figures from a bound are left out, so that a row on them fails.
+    if {"high" in $ranges && $trip_bound(high) == 0 && $p1db_bound(high) == 0} {
+        rf::figure backoff_db [expr {$p1db(high) - $pin(high)}]
+    }
+    if {"high" in $ranges && "low" in $ranges
+            && $trip_bound(high) == 0 && $trip_bound(low) == 0} {
+        rf::figure hysteresis_db [expr {$pin(high) - $pin(low)}]
     }
 }

@@ -166,24 +166,26 @@ proc cp::true_ip1db {model} {
     dbm [expr {$u1*$vsat/(10.0**($gain/20.0)/2.0)}]
 }
 
-# Expected figures for range R: the exact gains at the 16 levels, G0 the
-# first, and the 1 dB point by the script's own rule (linear in dB between
-# the two levels around the first fall to G0 - 1 dB).  With reference max
-# the fall is taken from the largest gain instead, a wrong rule that the
-# expansion case must catch.  The collector peaks are vdc + q b at each
-# level, b the output tone, taken between the same two levels.
-proc cp::expected {range model {reference gain0} {collectors {1.2 0.5 1.5}}} {
+# Expected figures for range R: the exact gains at the levels (the uniform
+# 16-level grid unless pins lists them), G0 the first, and the 1 dB point
+# by the script's own rule (linear in dB between the two levels around the
+# first fall to G0 - 1 dB).  With reference max the fall is taken from the
+# largest gain instead, a wrong rule that the expansion case must catch.
+# The collector peaks are vdc + q b at each level, b the output tone, taken
+# between the same two levels.
+proc cp::expected {range model {reference gain0} {collectors {1.2 0.5 1.5}} {pins {}}} {
     variable levels
     variable pin0
     variable step
     lassign $collectors vdc q2 q3
-    set pins {}
+    if {[llength $pins] == 0} {
+        for {set k 0} {$k < $levels} {incr k} { lappend pins [expr {$pin0 + $k*$step}] }
+    }
     set gains {}
     set tones {}
-    for {set k 0} {$k < $levels} {incr k} {
-        lappend pins [expr {$pin0 + $k*$step}]
-        lappend gains [gain_at [lindex $pins end] $model]
-        lappend tones [expr {[emf [lindex $pins end]]/2.0*10.0**([lindex $gains end]/20.0)}]
+    foreach pin $pins {
+        lappend gains [gain_at $pin $model]
+        lappend tones [expr {[emf $pin]/2.0*10.0**([lindex $gains end]/20.0)}]
     }
     set gain0 [lindex $gains 0]
     set top [tcl::mathfunc::max {*}$gains]
@@ -191,13 +193,13 @@ proc cp::expected {range model {reference gain0} {collectors {1.2 0.5 1.5}}} {
     set ip1db [lindex $pins end]
     set tone [lindex $tones end]
     set bound 1
-    for {set k 1} {$k < $levels} {incr k} {
+    for {set k 1} {$k < [llength $pins]} {incr k} {
         set g1 [lindex $gains $k]
         if {$g1 <= $target} {
             set g0 [lindex $gains $k-1]
             set p0 [lindex $pins $k-1]
             set frac [expr {($target - $g0)/($g1 - $g0)}]
-            set ip1db [expr {$p0 + $step*$frac}]
+            set ip1db [expr {$p0 + ([lindex $pins $k] - $p0)*$frac}]
             set b0 [lindex $tones $k-1]
             set tone [expr {$b0 + ([lindex $tones $k] - $b0)*$frac}]
             set bound 0
@@ -210,7 +212,7 @@ proc cp::expected {range model {reference gain0} {collectors {1.2 0.5 1.5}}} {
         op1db_${range}_dbm point [expr {$ip1db + $gain0 - 1.0}] \
         gain0_${range}_db gain $gain0 gain_max_${range}_db gain $top \
         expansion_${range}_db gain [expr {$top - $gain0}] \
-        levels_${range} exact $levels \
+        levels_${range} exact [llength $pins] \
         vce_q2_${range}_v volt $vce_q2 vce_q3_${range}_v volt $vce_q3 \
         vce_peak_${range}_v volt [expr {max($vce_q2, $vce_q3)}]
 }
@@ -267,7 +269,7 @@ cp::make $cp::dir_short low  -levels 6 {*}[cp::generator_options $cp::weak]
 
 test compression-names {compression.tcl prints its figures, high range first} -body {
     dict keys [cp::rapp_figures]
-} -result {ip1db_high_dbm ip1db_high_bound op1db_high_dbm gain0_high_db gain_max_high_db expansion_high_db levels_high vce_q2_high_v vce_q3_high_v vce_peak_high_v ip1db_low_dbm ip1db_low_bound op1db_low_dbm gain0_low_db gain_max_low_db expansion_low_db levels_low vce_q2_low_v vce_q3_low_v vce_peak_low_v}
+} -result {ip1db_high_dbm ip1db_high_bound op1db_high_dbm gain0_high_db gain_max_high_db expansion_high_db levels_high vce_q2_high_v vce_q3_high_v vce_peak_high_v pin_up_dbm pin_up_bound pin_up_res_db weak_above_up_high ip1db_low_dbm ip1db_low_bound op1db_low_dbm gain0_low_db gain_max_low_db expansion_low_db levels_low vce_q2_low_v vce_q3_low_v vce_peak_low_v pin_down_dbm pin_down_bound pin_down_res_db weak_above_down_low backoff_db hysteresis_db}
 
 # The hand answer interpolates between the exact gains at the 2 dB levels,
 # as the script does; the step leaves it 0.08 dB (strong) and 0.14 dB (weak)
@@ -356,9 +358,13 @@ test compression-never {no compression up to the last level: a lower bound, flag
         ip1db_high_dbm point -10.0 op1db_high_dbm point 4.0]
 } -result {}
 
-test compression-one-range {-ranges high prints the high range only} -body {
+test compression-one-range {-ranges high prints the high range and the back-off} -body {
     dict keys [cp::figures [cp::run $cp::dir_rapp -ranges high]]
-} -result {ip1db_high_dbm ip1db_high_bound op1db_high_dbm gain0_high_db gain_max_high_db expansion_high_db levels_high vce_q2_high_v vce_q3_high_v vce_peak_high_v}
+} -result {ip1db_high_dbm ip1db_high_bound op1db_high_dbm gain0_high_db gain_max_high_db expansion_high_db levels_high vce_q2_high_v vce_q3_high_v vce_peak_high_v pin_up_dbm pin_up_bound pin_up_res_db weak_above_up_high backoff_db}
+
+test compression-low-range {-ranges low prints the low range alone, with no back-off or hysteresis} -body {
+    dict keys [cp::figures [cp::run $cp::dir_rapp -ranges low]]
+} -result {ip1db_low_dbm ip1db_low_bound op1db_low_dbm gain0_low_db gain_max_low_db expansion_low_db levels_low vce_q2_low_v vce_q3_low_v vce_peak_low_v pin_down_dbm pin_down_bound pin_down_res_db weak_above_down_low}
 
 # Five whole dwells and 0.7 ns of a sixth level, at 1 ns dwells measured
 # over 0.3 ns: the levels to -32 dBm are all small-signal.
@@ -375,11 +381,120 @@ test compression-partial-dwell {whole dwells only, with -dwell and -window} -bod
 } -result {}
 
 # -----------------------------------------------------------------------------
+# Comparator trip points
+# -----------------------------------------------------------------------------
+# The fine grid steps 0.5 dB from -34 to -26 dBm, except for one 1 dB step
+# from -34 to -33 dBm, and 2 dB elsewhere. The comparator trips at -27.2 dBm
+# in the high file and -33.3 dBm in the low file, so the high range reads
+# weak at -27.5 and strong at -27 dBm (trip -27.25 dBm, resolution 0.25 dB)
+# and the low range weak at -34 and strong at -33 dBm (trip -33.5 dBm,
+# resolution 0.5 dB). The fitted inputs lie within 0.01 dB of the grid.
+
+set cp::fine {-40 -38 -36 -34 -33 -32.5 -32 -31.5 -31 -30.5 -30 -29.5 -29 -28.5 -28
+              -27.5 -27 -26.5 -26 -24 -22 -20 -18 -16 -14 -12 -10}
+
+set cp::dir_trip [cp::folder trip]
+cp::make $cp::dir_trip high -pins $cp::fine -trip -27.2 {*}[cp::generator_options $cp::strong]
+cp::make $cp::dir_trip low  -pins $cp::fine -trip -33.3 {*}[cp::generator_options $cp::weak]
+
+proc cp::ip1db {model pins} {
+    lindex [expected high $model gain0 {1.2 0.5 1.5} $pins] 2
+}
+
+test compression-trip {known trip points in both ranges, with back-off and hysteresis} -body {
+    cp::check [cp::figures [cp::run $cp::dir_trip]] [concat \
+        [cp::expected high $cp::strong gain0 {1.2 0.5 1.5} $cp::fine] \
+        [cp::expected low $cp::weak gain0 {1.2 0.5 1.5} $cp::fine] [list \
+        pin_up_dbm point -27.25 pin_up_bound exact 0 pin_up_res_db point 0.25 \
+        weak_above_up_high exact 0 \
+        pin_down_dbm point -33.5 pin_down_bound exact 0 pin_down_res_db point 0.5 \
+        weak_above_down_low exact 0 \
+        backoff_db point [expr {[cp::ip1db $cp::strong $cp::fine] + 27.25}] \
+        hysteresis_db point 6.25]]
+} -result {}
+
+test compression-trip-swapped {the two files swapped: the trips, back-off and hysteresis follow} -body {
+    set dir [cp::folder trip_swapped]
+    cp::copy $dir high [file join $cp::dir_trip compression_low.dat]
+    cp::copy $dir low  [file join $cp::dir_trip compression_high.dat]
+    cp::check [cp::figures [cp::run $dir]] [list \
+        pin_up_dbm point -33.5 pin_down_dbm point -27.25 \
+        backoff_db point [expr {[cp::ip1db $cp::weak $cp::fine] + 33.5}] \
+        hysteresis_db point -6.25]
+} -result {}
+
+# On the default grid the trip at -27 dBm lies between -28 and -26 dBm.
+foreach {name options expect} {
+    plain          {}
+        {pin_up_dbm point -27 pin_up_res_db point 1 weak_above_up_high exact 0}
+    toggle-below   {-toggle 7}
+        {pin_up_dbm point -28 pin_up_res_db point 2 weak_above_up_high exact 0}
+    toggle-above   {-toggle 8}
+        {pin_up_dbm point -26 pin_up_res_db point 2 weak_above_up_high exact 0}
+    toggle-late    {-toggle 12}
+        {pin_up_dbm point -27 pin_up_res_db point 1 weak_above_up_high exact 1}
+    fold-back      {-weak {14 15}}
+        {pin_up_dbm point -27 pin_up_res_db point 1 weak_above_up_high exact 2}
+} {
+    test compression-trip-$name "high-range trip on the default grid: $name" -body {
+        set dir [cp::folder trip_$name]
+        cp::make $dir high {*}$options {*}[cp::generator_options $cp::strong]
+        cp::copy $dir low $cp::good_low
+        cp::check [cp::figures [cp::run $dir]] [concat [list pin_up_bound exact 0] $expect]
+    } -result {}
+}
+
+# A weak level exactly 1 dB above the trip counts. The grid steps 1 dB from
+# -28 to -27 dBm and 0.5 dB on to -26.5 dBm, which reads weak.
+test compression-trip-edge {a weak level at the trip plus 1 dB counts} -body {
+    set pins {-40 -38 -36 -34 -32 -30 -28 -27 -26.5 -26 -24 -22 -20 -18 -16 -14}
+    set dir [cp::folder trip_edge]
+    cp::make $dir high -pins $pins -weak 9 {*}[cp::generator_options $cp::strong]
+    cp::copy $dir low $cp::good_low
+    cp::check [cp::figures [cp::run $dir]] [list pin_up_dbm point -27.5 weak_above_up_high exact 1]
+} -result {}
+
+proc cp::absent {figs names} {
+    set bad {}
+    foreach name $names {
+        if {[dict exists $figs $name]} { lappend bad "$name = [dict get $figs $name], expected none" }
+    }
+    join $bad "; "
+}
+
+test compression-trip-none {strong never reads 1 in the high range: a lower bound, no figure from it} -body {
+    set dir [cp::folder trip_none]
+    cp::make $dir high -trip 0 {*}[cp::generator_options $cp::strong]
+    cp::copy $dir low $cp::good_low
+    set figs [cp::figures [cp::run $dir]]
+    list [cp::check $figs {pin_up_dbm point -10 pin_up_bound exact 1 pin_down_bound exact 0}] \
+        [cp::absent $figs {pin_up_res_db weak_above_up_high backoff_db hysteresis_db}]
+} -result {{} {}}
+
+test compression-trip-first {strong reads 1 from the first level in the low range: an upper bound} -body {
+    set dir [cp::folder trip_first]
+    cp::copy $dir high [file join $cp::dir_rapp compression_high.dat]
+    cp::make $dir low -trip -50 -weak 12 {*}[cp::generator_options $cp::weak]
+    set figs [cp::figures [cp::run $dir]]
+    list [cp::check $figs [list pin_down_dbm point -40 pin_down_bound exact -1 \
+            weak_above_down_low exact 1 pin_up_dbm point -27 pin_up_bound exact 0 \
+            backoff_db point [expr {[cp::ip1db $cp::strong {}] + 27}]]] \
+        [cp::absent $figs {pin_down_res_db hysteresis_db}]
+} -result {{} {}}
+
+test compression-trip-no-column {compression.tcl fails on a record without strong} -body {
+    set dir [cp::folder no_strong]
+    cp::make $dir high -strong 0 {*}[cp::generator_options $cp::strong]
+    cp::copy $dir low $cp::good_low
+    cp::fails [cp::run $dir] {compression_high.dat: no column strong}
+} -result {}
+
+# -----------------------------------------------------------------------------
 # Failures on generated data
 # -----------------------------------------------------------------------------
 
 foreach {name generate pattern} {
-    slow-rise      {-levels 6 -step 0.4}           {level 2 \(-39\.6[0-9]+ dBm\) rises 0\.40[0-9] dB from level 1, at least 0.5 dB needed}
+    slow-rise      {-levels 6 -step 0.2}           {level 2 \(-39\.8[0-9]+ dBm\) rises 0\.20[0-9] dB from level 1, at least 0.25 dB needed}
     falling        {-levels 6 -pin0 -30 -step -2}  {level 2 \(-32\.0[0-9]+ dBm\) rises -(1\.99|2\.00)[0-9] dB from level 1}
     large-first    {-levels 6 -pin0 -24}           {level 1 is not small-signal}
     three-levels   {-levels 3 -extra 1.4e-9}       {holds 3 whole dwell\(s\) of 1.5e-09 s, at least 4 needed}

@@ -15,6 +15,12 @@
 # turns compression off.  The collector-emitter voltages of Q2 and Q3 are
 # vdc less q2 or q3 times the output tone, in the columns vce_q2 and vce_q3
 # unless vce is 0.
+#
+# A list of input levels (dBm) in pins replaces pin0 and step. The column
+# strong, written unless strong is 0, reads 1 at every level whose input is
+# at or above trip, from sdelay after the level's start. Levels numbered
+# (from 1) in weak read 0 whatever their input, and those in toggle swing
+# between 0 and 1 with period tperiod.
 
 # -----------------------------------------------------------------------------
 # Options
@@ -44,6 +50,13 @@ set defaults {
     -q2       0.5
     -q3       1.5
     -vce      1
+    -pins     {}
+    -trip     -27
+    -weak     {}
+    -toggle   {}
+    -strong   1
+    -sdelay   0.3e-9
+    -tperiod  0.2e-9
 }
 source [file join [file dirname [file normalize [info script]]] gen_options.tcl]
 generator_options cp_make.tcl $defaults $argv
@@ -55,12 +68,26 @@ set g [expr {10.0**($gain/20.0)/2.0}]
 # -----------------------------------------------------------------------------
 
 # The extra time after the last whole dwell runs at one level more.
+if {[llength $pins]} {
+    set levels [llength $pins]
+} else {
+    for {set k 0} {$k < $levels} {incr k} { lappend pins [expr {$pin0 + $k*$step}] }
+}
 set count [expr {$levels + ($extra > 0)}]
+if {$extra > 0} { lappend pins [expr {[lindex $pins end] + $step}] }
 set emf {}
 set linear {}
 set amplitude {}
+set reads {}
 for {set k 0} {$k < $count} {incr k} {
-    set pin [expr {$pin0 + $k*$step}]
+    set pin [lindex $pins $k]
+    if {$k + 1 in $toggle} {
+        lappend reads toggle
+    } elseif {$k + 1 in $weak} {
+        lappend reads 0
+    } else {
+        lappend reads [expr {$pin >= $trip}]
+    }
     set a [expr {sqrt(8.0*50.0*1e-3*10.0**($pin/10.0))}]
     set b [expr {$g*$a}]
     if {$vsat > 0} {
@@ -104,6 +131,7 @@ proc field {x} { format %14.7e $x }
 set chan [open $file w]
 set header [list time v(src) v(out)]
 if {$vce} { lappend header vce_q2 vce_q3 }
+if {$strong} { lappend header strong }
 puts $chan " [join [lmap name $header {format %-14s $name}] { }]"
 foreach t $times {
     set k [expr {min(int(floor($t/$dwell + 1e-9)), $count - 1)}]
@@ -118,6 +146,18 @@ foreach t $times {
     if {$vce} {
         set tone [expr {$b*cos($w*$t + $pout)}]
         lappend row [expr {$vdc - $q2*$tone}] [expr {$vdc - $q3*$tone}]
+    }
+    if {$strong} {
+        set since [expr {$t - $k*$dwell}]
+        set now [lindex $reads $k]
+        if {$since < $sdelay} {
+            set now [expr {$k > 0 ? [lindex $reads $k-1] : 0}]
+            if {$now eq "toggle"} { set now 0 }
+        }
+        if {$now eq "toggle"} {
+            set now [expr {int(floor(($since - $sdelay)/(0.5*$tperiod))) % 2 == 0}]
+        }
+        lappend row $now
     }
     puts $chan " [join [lmap x $row {field $x}] { }] "
 }
