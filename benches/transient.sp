@@ -16,8 +16,8 @@
 .param weak   = {sqrt(400*pow(10, -3.8)*1e-3)}
 .param strong = {sqrt(400*pow(10, -1.4)*1e-3)}
 .param tup    = 24n
-.param tdown  = 46n
-.param tend   = 66n
+.param tdown  = 48n
+.param tend   = 68n
 .csparam tstop = {tend}
 
 * -----------------------------------------------------------------------------
