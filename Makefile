@@ -10,7 +10,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n 
 
 CROSSED := fast_hot_low,fast_hbt_slow_passives,slow_hbt_fast_passives
 
-.PHONY: all table test unit signoff pending crossed layout extract layout-png step-sweep datasheet clean
+.PHONY: all table test unit signoff pending crossed layout extract layout-png step-sweep detector-sweep datasheet clean
 
 all: test
 
@@ -98,6 +98,39 @@ step-sweep:
 	          $(SWEEP_RUNS)/$$corner/step_sweep.dat || exit 1; \
 	  done; } > $(SWEEP_RUNS)/step_sweep.csv || exit 1; \
 	cp $(SWEEP_RUNS)/step_sweep.csv doc/step_sweep.csv; \
+	exit $$status
+
+# -----------------------------------------------------------------------------
+# Detector thresholds over mismatch, recorded in doc/detector_sweep.csv
+# -----------------------------------------------------------------------------
+# A stepped 28 GHz tone on the detector alone at tt, nominal and over 30
+# mismatch samples. Each threshold is the level at m1 of the first step at
+# which the comparator reads strong, and the hysteresis is counted in input
+# level with the 1.3 dB shift of m1 between ranges taken off. The nominal
+# run's rise of vdet against the level at m1 is written to
+# doc/detector_curve.csv, from which benches/detector.sp takes its table.
+# A sample whose run fails or never trips is recorded as failed.
+DETECTOR_RUNS := build/detector_sweep/spec/detector_sweep
+DETECTOR_TRIPS := 'NR > 1 && $$5 > 0.6 && !($$1 in trip) { trip[$$1] = 8.685889638*log($$3/1000); rise[$$1] = $$4; ripple[$$1] = $$6 } \
+	END { if (NR == 43 && (1 in trip) && (0 in trip)) printf "%.2f,%.2f,%.2f,%.2f,%.2f,%.3f,%.3f\n", trip[1], trip[0], rise[1], rise[0], trip[1] - trip[0] - 1.3, ripple[1], ripple[0]; \
+	      else print "failed,failed,failed,failed,failed,failed,failed" }'
+
+detector-sweep:
+	@status=0; \
+	signoff sim benches/sweep.toml detector_sweep --corner tt --samples 0 --out build/detector_nominal || status=1; \
+	signoff sim benches/sweep.toml detector_sweep --corner tt --samples 30 -j 3 --out build/detector_sweep || status=1; \
+	{ echo "# made by: make detector-sweep (benches/detector_sweep.sp, nominal block at tt)"; \
+	  echo "state,m1_mv,m1_dbv,rise_mv"; \
+	  awk 'NR > 1 { printf "%s,%.2f,%.2f,%.2f\n", $$1, $$3, 8.685889638*log($$3/1000), $$4 }' \
+	      build/detector_nominal/spec/detector_sweep/tt/detector_sweep.dat || exit 1; } > doc/detector_curve.csv || status=1; \
+	{ echo "# made by: make detector-sweep (benches/detector_sweep.sp, 30 mismatch samples at tt, levels at m1 in dBV)"; \
+	  echo "sample,upper_dbv,lower_dbv,upper_rise_mv,lower_rise_mv,hysteresis_db,upper_ripple_mv,lower_ripple_mv"; \
+	  for sample in $$(seq 1 30); do \
+	      file=$(DETECTOR_RUNS)/tt_sample_$$sample/detector_sweep.dat; \
+	      printf "%s," $$sample; \
+	      if [ -f $$file ]; then awk $(DETECTOR_TRIPS) $$file; else echo "failed,failed,failed,failed,failed,failed,failed"; fi; \
+	  done; } > build/detector_sweep.csv; \
+	cp build/detector_sweep.csv doc/detector_sweep.csv; \
 	exit $$status
 
 # -----------------------------------------------------------------------------

@@ -13,7 +13,7 @@
 .param iref1_27 = 1.25m
 .param iref2_27 = 0.475m
 .param iref3_27 = 2.0m
-.param irefd_27 = 100u
+.param irefd_27 = 10u
 .param ratio2   = 1
 .param ratio3   = 1
 

@@ -36,7 +36,7 @@ xte3    e3    e3d    terminal_5ph
 * -----------------------------------------------------------------------------
 xle1    e1d   gnd         inductor_q15 l=73p
 xin     b1x   cbp         input_match  lin=420p
-xis1    c1x   m1   vcc gnd interstage  lc=255p z0=87  deg=39 lb=600p
+xis1    c1x   m1   vcc gnd interstage  lc=255p z0=87  deg=39 lb=530p   $ 600 pH before the detector; tunes out its 8 fF at m1
 xis2    c2x   m2   vcc gnd interstage  lc=700p z0=29  deg=5.3 lb=720p  $ near real at Q2's collector, 39 ohm at 28 GHz
 xout    c3w   c3x  vcc gnd output_match lco=350p z0=28 deg=5.7  $ with Csh, about 20 ohm at Q3
 
