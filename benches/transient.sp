@@ -15,9 +15,9 @@
 .param fzero  = 28e9
 .param weak   = {sqrt(400*pow(10, -3.8)*1e-3)}
 .param strong = {sqrt(400*pow(10, -1.4)*1e-3)}
-.param tup    = 24n
-.param tdown  = 48n
-.param tend   = 68n
+.param tup    = 22n
+.param tdown  = 44n
+.param tend   = 63n
 .csparam tstop = {tend}
 
 * -----------------------------------------------------------------------------
