@@ -57,7 +57,7 @@ compose curve_mv  values 10.39 10.96 11.55 12.18 12.83 13.52 14.24 15.00 15.80 1
 compose curve_m1  values 44.75 46.06 47.40 48.78 50.21 51.67 53.18 54.73 56.33 57.97 59.66 61.40 63.19 65.03 66.93 68.88 70.89 72.96 75.09 77.28 79.53 81.85 84.23 86.69 89.22 118.91 122.38 125.95 129.62 133.40 137.29 141.30 145.42 149.66 154.02 158.51 163.14 167.90 172.80 177.84 183.03 188.36
 let curve_dbv = 20*log10(curve_m1/1000)
 
-* Density ratio of the lower threshold (ip/ka_driver_detector.sp, 128/71) and
+* Density ratio of the lower threshold (ip/ka_driver_detector.sp, 128/64) and
 * the shift of the level at m1 between ranges (loading bench, level_shift_db).
 let n_low = 128/64
 let level_shift = 1.3

@@ -70,6 +70,7 @@ xr2r    ner     vrep    gnd   rppd w=2e-6 l=2.2e-6                              
 Cw_nbr  nbr     gnd     3f
 Cw_ner  ner     gnd     3f
 Cw_nsl  nsl     gnd     3f
+xmsk    nsl     sel_high gnd  gnd  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u              $ holds nsl at ground while xmsw is open; left floating it stalled the chain's operating point at slow_hot
 Cw_vrep vrep    gnd     3f
 
 * -----------------------------------------------------------------------------
