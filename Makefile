@@ -5,7 +5,7 @@
 SHELL   := /bin/bash
 CONFIG  := signoff/ka_driver.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam noise power transient stability compression model
+BENCHES := sparam noise power transient stability compression model detector loading
 TCLSH   ?= tclsh
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n sg13g2
 

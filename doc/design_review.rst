@@ -235,3 +235,129 @@ core extracted from its layout, unless the row says otherwise.
        fast_cold). Row collector_peak_low (2.09 V at fast_cold) stays
        open. No reason for a higher safe value is claimed, because the
        model is not fitted above vce_max.
+
+4. Findings on the plan of the detector and the closed loop
+===========================================================
+
+Before the detector was built, its plan was read once more from the
+specification, the limits and the kit's model and mismatch files, by hand
+and without simulation. The table below gives each finding, the fix taken
+and the run that covers it. Where the built circuit departs from the fix,
+the row says so and why.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Four rectifier and four replica units, each with 10 % area sigma,
+       leave a worst offset near 4 mV over 30 samples, while m1 swings only
+       tens of millivolts between the thresholds. One sample then loses
+       1.6 dB of hysteresis, and one that reads strong with no input keeps
+       the loop in the low range after reset.
+     - high
+     - One comparator whose threshold follows the range, so its own offset
+       moves both thresholds alike, and a lower threshold at least five
+       sigma of the whole offset above zero. The replica has 16 separate
+       units. The rectifier has one unit behind a 50 fF Cdet, not 16:
+       every femtofarad on m1 costs about 0.015 dB of gain with Lb1
+       re-tuned, 16 units behind a Cdet three times their base capacitance
+       cost 1.2 dB at 28 GHz, and for a fixed gain cost the ratio of
+       threshold to offset falls as the unit count rises. The thresholds
+       were raised to hold the five sigma with the one unit's draw.
+     - XX
+   * - V2
+     - From manual use with the clock stopped, a start of the clock with
+       freeze high and auto rising switched range_sel to a register still
+       low from reset, a 10 dB step inside a frozen slot.
+     - high
+     - While auto is low and the clock runs, the register loads the
+       synchronised range pin every cycle; auto passes its own
+       synchroniser; the path to the core moves from the pin to the
+       register one clock after the register's path is enabled, so no
+       glitch can form; a change of auto during freeze keeps the range.
+     - The range logic's testbench (tests/range_ctrl.test, 57 checks, both
+       variants of the sequence). The logic bench around the envelope
+       model, which the specification judges, is not built yet (row
+       logic_bench, pending).
+   * - V3
+     - A fixed window for the upper threshold is narrower than the
+       threshold's own spread over corners and the rppd corner.
+     - medium
+     - The thresholds are VT ln(n), with n a ratio of unit counts and no
+       resistor. The back-off is printed beside the high range's P1dB at
+       every corner. A PTAT threshold does not track the P1dB at the two
+       cold corners, because stage 1's gain to m1 spreads by 3 dB over the
+       corners and the P1dB by 1.8 dB between slow_cold and fast_cold at
+       the same temperature, so the back-off misses its window at slow_hot
+       and fast_cold (doc/notes/detector_backoff_spread.rst).
+     - XX
+   * - V4
+     - A separate closed-loop transient and a stepped detector sweep at 30
+       samples would take about 80 minutes of CI.
+     - medium
+     - One whole-chain transient a corner carries the closed loop and the
+       function rows, the thresholds come from the compression sweep, the
+       mismatch from DC runs of the detector alone, and the stepped sweep
+       is ``make detector-sweep`` (doc/detector_sweep.csv).
+     - XX
+   * - V5
+     - The lock had no closed-loop, logic or flow rows and no vddd.
+     - medium
+     - Fixed in the lock, which the project copies.
+     - ``signoff run``: lock check passed; the closed-loop rows are judged,
+       the logic and flow rows stand on the pending list.
+
+5. Findings on the second and third landings
+============================================
+
+The second and third landings were read from a clean clone with an empty
+home folder. The table below gives each finding and the run that covers
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - CI took 1352 to 1634 s and the model bench 5.1 to 11.7 minutes a
+       corner at fast_cold, most of it in stage 1's record, which drives
+       the whole chain to +2 dBm in both ranges.
+     - medium
+     - Stage 1's law is fitted in the high range alone, so its low-range
+       record stops after the four small-signal levels that give the level
+       at m1. The levels past compression, with the whole chain
+       overdriven, take the smallest time steps. The check of the shared
+       law against the low range and the chain's low-range P1dB from this
+       bench go with them; the compression bench still gives the latter.
+     - XX
+   * - M2
+     - The settling time read 0.18 % short at an output phase of 0.7 rad.
+     - low
+     - A one-cycle fit of a tone whose amplitude slopes takes up to
+       (da/dt) T/(4 pi) into its phasor, with a sign that follows the
+       phase, so the error was in the measurement. The amplitude is now
+       the mean phasor of two one-cycle fits a quarter cycle apart, whose
+       errors cancel.
+     - Test cases transient-settle-phase-0.7 and -2.2 (new), each within
+       0.1 % of the hand value; the case at 0.7 rad is no longer a listed
+       miss.
+   * - M3
+     - ``make table`` ended with make's Error 1 on rows that sign-off
+       reads as open, and ran its benches one after another.
+     - low
+     - The benches run side by side in one ``signoff sim`` with -j. A
+       missed row on signoff/pending is printed as open with its reason,
+       and any other miss or any row that a bench could not measure fails
+       the target (meas/open_rows.tcl).
+     - XX
