@@ -6,7 +6,8 @@ source [file join [file dirname [file normalize [info script]]] rf.tcl]
 
 set config_name ka_driver
 
-# Returns {name status} for every row line of a signoff sim log.
+# Returns {name status} for every row line of a signoff sim log. A status
+# may carry where the figure came from ("missed on the schematic").
 proc row_lines {text} {
     set rows {}
     foreach line [split $text \n] {
@@ -38,11 +39,12 @@ rf::run open_rows {
     set failed 0
     foreach {name status} $rows {
         if {[string match met* $status]} { continue }
-        if {$status eq "missed" && [dict exists $open $name]} {
+        set missed [string match missed* $status]
+        if {$missed && [dict exists $open $name]} {
             puts "open: $name, missed and pending: [dict get $open $name]"
             continue
         }
-        if {$status eq "missed"} {
+        if {$missed} {
             puts "failed: $name, missed and not pending"
         } else {
             puts "failed: $name, $status"
