@@ -82,16 +82,28 @@ logic-smoke: logic
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
-test: unit signoff pending
+# The Tcl suite runs on one thread beside sign-off, which takes the other
+# cores, and its log is printed when both have ended. Every configuration is
+# signed off even when an earlier one fails.
+test:
+	@mkdir -p build; \
+	$(TCLSH) tests/all.tcl > build/unit.log 2>&1 & unit=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$unit || status=1; \
+	echo "== Tcl tests (build/unit.log)"; cat build/unit.log; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 unit:
 	$(TCLSH) tests/all.tcl
 
 signoff: extract logic
-	@for config in $(CONFIGS); do \
+	@status=0; \
+	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	    signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "== open items (signoff/pending)"

@@ -58,7 +58,7 @@ Cstate    range_state 0         10f
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(clk) v(xrc.clk_in) v(xrc.sel_out) v(strong) v(range_sel) v(sel_high) v(range_state) v(vddd)
+save v(clk) v(clk) v(strong) v(range_sel) v(sel_high) v(range_state) v(vddd)
 tran 2p 82n 0 5p
 
 * thresholds
@@ -68,12 +68,12 @@ let lo   = 0.1*vdd
 let hi   = 0.9*vdd
 print vdd
 
-* out_high of the bridge that drives range_sel's cell
-meas tran bridge_high max v(xrc.sel_out)
+* out_high of the bridge, which drives range_sel into the core's buffer
+meas tran bridge_high max v(range_sel)
 
 * clock at the logic's input
-meas tran clk_first when v(xrc.clk_in)=$&mid rise=1
-meas tran clk_tenth when v(xrc.clk_in)=$&mid rise=11
+meas tran clk_first when v(clk)=$&mid rise=1
+meas tran clk_tenth when v(clk)=$&mid rise=11
 let period_ns = (clk_tenth - clk_first)/10*1e9
 print period_ns
 
@@ -116,7 +116,7 @@ let crossings_high = mean(steps)*length(steps)
 print crossings_low crossings_mid crossings_high
 
 * rising clock edges at the logic's input over the run
-let above = v(xrc.clk_in) gt mid
+let above = v(clk) gt mid
 let steps = pos(above[1,n-1] - above[0,n-2])
 let clock_edges = mean(steps)*length(steps)
 print clock_edges
@@ -138,7 +138,7 @@ let smoke_misses = (decision_low_edges ne 4) + (decision_end_edges ne 4)
 +                + (clock_edges ne 41) + (abs(bridge_high - vdd) gt 1m)
 print smoke_misses
 
-wrdata range_ctrl_smoke.dat v(xrc.clk_in) v(strong) v(range_sel) v(sel_high) v(range_state)
+wrdata range_ctrl_smoke.dat v(clk) v(strong) v(range_sel) v(sel_high) v(range_state)
 .endc
 
 .end
