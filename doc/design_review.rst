@@ -270,7 +270,14 @@ the row says so and why.
        cost 1.2 dB at 28 GHz, and for a fixed gain cost the ratio of
        threshold to offset falls as the unit count rises. The thresholds
        were raised to hold the five sigma with the one unit's draw.
-     - XX
+     - Detector bench at tt over 30 fixed-seed samples (``make table``
+       at commit 86a17a8, detector schematic): offset sigma 3.16 mV (row
+       detector_offset, at most 3.7 mV), least margin of the lower
+       threshold over the offset 11.76 mV (detector_no_input_mismatch),
+       hysteresis 5.25 to 7.70 dB (detector_hysteresis). Loading bench at
+       tt: gain -0.165 dB, S11 -0.082 dB, NF +0.031 dB, level shift at m1
+       between ranges 1.23 dB. Every row at every corner in the CI run
+       named in the datasheet's results.
    * - V2
      - From manual use with the clock stopped, a start of the clock with
        freeze high and auto rising switched range_sel to a register still
@@ -360,4 +367,10 @@ it.
        missed row on signoff/pending is printed as open with its reason,
        and any other miss or any row that a bench could not measure fails
        the target (meas/open_rows.tcl).
-     - XX
+     - ``make table`` at commit 86a17a8 on this machine, 8 jobs: 626 s
+       (its longest bench, the closed-loop transient, alone takes about
+       9 minutes), exit 0, with expansion_low, collector_peak_low and
+       backoff printed as open with their reasons. tests/open_rows.test
+       (6 cases: a pending miss, a miss off the list, a pending row of
+       another configuration, a row not measured, a log with no judged
+       row, a missing pending list).

@@ -25,3 +25,14 @@ Fix
    version with larger second-stage devices took 9.6 to 13.9 ns. A stepped
    tone of 0.25 dB per 4 ns still reads each threshold one or two steps
    late, and the thresholds in doc/detector_sweep.csv carry that lag.
+
+Left open
+   In the compression bench, 1 dB a level and 1.5 ns a level on the whole
+   chain, Pin_up at tt reads -19.52 dBm (``make table``), 1.8 dB above the
+   -21.32 dBm at which vdet crosses vrep in a stepped tone of 0.5 dB per
+   2 ns on the same circuit. The comparator's delay near its trip point
+   takes most of that difference, and the back-off row, read from the
+   compression bench, carries it; the row is on the pending list. A faster
+   comparator (more stages, each with its own mismatch) or a longer dwell
+   near the thresholds (about twice the compression bench's time) would
+   close it; neither was built.
