@@ -276,8 +276,10 @@ the row says so and why.
        threshold over the offset 11.76 mV (detector_no_input_mismatch),
        hysteresis 5.25 to 7.70 dB (detector_hysteresis). Loading bench at
        tt: gain -0.165 dB, S11 -0.082 dB, NF +0.031 dB, level shift at m1
-       between ranges 1.23 dB. Every row at every corner in the CI run
-       named in the datasheet's results.
+       between ranges 1.23 dB. Clean-clone run of ``.ci/run`` at commit
+       86a17a8: the lower threshold 14.34 to 23.62 mV over the offset with
+       no input at the four corners (detector_no_input), the same 30-sample
+       figures, and the closed loop with no loop error at any corner.
    * - V2
      - From manual use with the clock stopped, a start of the clock with
        freeze high and auto rising switched range_sel to a register still
@@ -303,7 +305,15 @@ the row says so and why.
        corners and the P1dB by 1.8 dB between slow_cold and fast_cold at
        the same temperature, so the back-off misses its window at slow_hot
        and fast_cold (doc/notes/detector_backoff_spread.rst).
-     - XX
+     - Compression bench in the clean-clone run of ``.ci/run`` at commit
+       86a17a8, extracted core and detector schematic: back-off 2.49 dB
+       (tt), -0.97 (slow_hot), 1.32 (slow_cold) and 5.89 (fast_cold), row
+       backoff missed at three corners and pending; hysteresis 6.0, 7.5,
+       6.5 and 5.0 dB (row hysteresis, met); no level from 1 dB over a
+       threshold up reads the wrong way (rows strong_above_up and
+       strong_above_down). The comparator's delay near its trip point reads
+       Pin_up up to two levels late in that sweep
+       (doc/notes/detector_comparator_speed.rst).
    * - V4
      - A separate closed-loop transient and a stepped detector sweep at 30
        samples would take about 80 minutes of CI.
@@ -312,7 +322,13 @@ the row says so and why.
        function rows, the thresholds come from the compression sweep, the
        mismatch from DC runs of the detector alone, and the stepped sweep
        is ``make detector-sweep`` (doc/detector_sweep.csv).
-     - XX
+     - The clean-clone run of ``.ci/run`` at commit 86a17a8 took 2628 s:
+       the closed-loop transient 9.8 to 12.0 minutes a corner, the
+       compression sweep 6.0 to 8.6, the detector bench 6 to 8 s a run over
+       its four corners and 30 samples (from the run folders' file times;
+       report.json holds each check's seconds: spec 1364 s, faults 1229 s).
+       The stepped sweep at 30 samples is recorded in
+       doc/detector_sweep.csv, outside CI.
    * - V5
      - The lock had no closed-loop, logic or flow rows and no vddd.
      - medium
@@ -347,7 +363,17 @@ it.
        overdriven, take the smallest time steps. The check of the shared
        law against the low range and the chain's low-range P1dB from this
        bench go with them; the compression bench still gives the latter.
-     - XX
+     - Clean-clone run of ``.ci/run`` at commit 86a17a8: 2628 s on eight
+       cores, not the 30 minutes asked. The model bench took 11.1, 9.8,
+       12.1 and 13.5 minutes at tt, slow_hot, slow_cold and fast_cold
+       beside seven other benches, and the planted fault rb3_one_unit,
+       which re-runs it at every corner two at a time, 1229 s. The
+       detector nearly doubles the device work of every time step of the
+       stage records, and the faster settings tried moved the figures
+       (doc/notes/model_bench_runtime.rst). The Tcl tests ran beside
+       sign-off in that run (4.4 minutes on one thread); since then the
+       compression rows come first among the project's own, so that the
+       bench starts early. Open.
    * - M2
      - The settling time read 0.18 % short at an output phase of 0.7 rad.
      - low
