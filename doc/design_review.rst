@@ -271,13 +271,13 @@ the row says so and why.
        threshold to offset falls as the unit count rises. The thresholds
        were raised to hold the five sigma with the one unit's draw.
      - Detector bench at tt over 30 fixed-seed samples (``make table``
-       at commit 86a17a8, detector schematic): offset sigma 3.16 mV (row
+       at commit 752384d, detector schematic): offset sigma 3.16 mV (row
        detector_offset, at most 3.7 mV), least margin of the lower
        threshold over the offset 11.76 mV (detector_no_input_mismatch),
        hysteresis 5.25 to 7.70 dB (detector_hysteresis). Loading bench at
        tt: gain -0.165 dB, S11 -0.082 dB, NF +0.031 dB, level shift at m1
        between ranges 1.23 dB. Clean-clone run of ``.ci/run`` at commit
-       86a17a8: the lower threshold 14.34 to 23.62 mV over the offset with
+       171ea20: the lower threshold 14.34 to 23.62 mV over the offset with
        no input at the four corners (detector_no_input), the same 30-sample
        figures, and the closed loop with no loop error at any corner.
    * - V2
@@ -306,7 +306,7 @@ the row says so and why.
        the same temperature, so the back-off misses its window at slow_hot
        and fast_cold (doc/notes/detector_backoff_spread.rst).
      - Compression bench in the clean-clone run of ``.ci/run`` at commit
-       86a17a8, extracted core and detector schematic: back-off 2.49 dB
+       171ea20, extracted core and detector schematic: back-off 2.49 dB
        (tt), -0.97 (slow_hot), 1.32 (slow_cold) and 5.89 (fast_cold), row
        backoff missed at three corners and pending; hysteresis 6.0, 7.5,
        6.5 and 5.0 dB (row hysteresis, met); no level from 1 dB over a
@@ -322,11 +322,11 @@ the row says so and why.
        function rows, the thresholds come from the compression sweep, the
        mismatch from DC runs of the detector alone, and the stepped sweep
        is ``make detector-sweep`` (doc/detector_sweep.csv).
-     - The clean-clone run of ``.ci/run`` at commit 86a17a8 took 2628 s:
-       the closed-loop transient 9.8 to 12.0 minutes a corner, the
-       compression sweep 6.0 to 8.6, the detector bench 6 to 8 s a run over
+     - The clean-clone run of ``.ci/run`` at commit 171ea20 took 2446 s:
+       the closed-loop transient 8.5 to 11.3 minutes a corner, the
+       compression sweep 6.4 to 9.2, the detector bench 7 to 10 s a run over
        its four corners and 30 samples (from the run folders' file times;
-       report.json holds each check's seconds: spec 1364 s, faults 1229 s).
+       report.json holds each check's seconds: spec 1249 s, faults 1156 s).
        The stepped sweep at 30 samples is recorded in
        doc/detector_sweep.csv, outside CI.
    * - V5
@@ -363,17 +363,18 @@ it.
        overdriven, take the smallest time steps. The check of the shared
        law against the low range and the chain's low-range P1dB from this
        bench go with them; the compression bench still gives the latter.
-     - Clean-clone run of ``.ci/run`` at commit 86a17a8: 2628 s on eight
-       cores, not the 30 minutes asked. The model bench took 11.1, 9.8,
-       12.1 and 13.5 minutes at tt, slow_hot, slow_cold and fast_cold
-       beside seven other benches, and the planted fault rb3_one_unit,
-       which re-runs it at every corner two at a time, 1229 s. The
-       detector nearly doubles the device work of every time step of the
-       stage records, and the faster settings tried moved the figures
-       (doc/notes/model_bench_runtime.rst). The Tcl tests ran beside
-       sign-off in that run (4.4 minutes on one thread); since then the
-       compression rows come first among the project's own, so that the
-       bench starts early. Open.
+     - Clean-clone runs of ``.ci/run`` on eight cores: 2628 s at commit
+       86a17a8 and 2446 s at commit 171ea20, not the 30 minutes asked. In
+       the later run the model bench took 9.0, 7.9, 9.8 and 11.1 minutes at
+       tt, slow_hot, slow_cold and fast_cold beside the other benches, and
+       the planted fault rb3_one_unit, which re-runs it at every corner two
+       at a time, 1154 s of the faults check's 1156 s. The detector nearly
+       doubles the device work of every time step of the stage records,
+       and the faster settings tried moved the figures
+       (doc/notes/model_bench_runtime.rst). The Tcl tests run beside
+       sign-off (5.4 minutes on one thread), and the compression rows come
+       first among the project's own, so that the bench starts early: the
+       spec check took 1249 s against 1364 s. Open.
    * - M2
      - The settling time read 0.18 % short at an output phase of 0.7 rad.
      - low
@@ -393,10 +394,10 @@ it.
        missed row on signoff/pending is printed as open with its reason,
        and any other miss or any row that a bench could not measure fails
        the target (meas/open_rows.tcl).
-     - ``make table`` at commit 86a17a8 on this machine, 8 jobs: 626 s
-       (its longest bench, the closed-loop transient, alone takes about
-       9 minutes), exit 0, with expansion_low, collector_peak_low and
-       backoff printed as open with their reasons. tests/open_rows.test
-       (6 cases: a pending miss, a miss off the list, a pending row of
-       another configuration, a row not measured, a log with no judged
-       row, a missing pending list).
+     - ``make table`` at commit 752384d on this machine, 8 jobs: 626 s
+       (its longest bench, the closed-loop transient, 515 s of it), exit
+       0, with expansion_low, collector_peak_low and backoff printed as
+       open with their reasons. tests/open_rows.test (6 cases: a pending
+       miss, a miss off the list, a pending row of another configuration,
+       a row not measured, a log with no judged row, a missing pending
+       list).

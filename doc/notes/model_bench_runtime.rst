@@ -9,9 +9,10 @@ Failure
    without the detector. With the detector at m1 it took 9.4 minutes at
    fast_cold with little else running, and 9.8 to 13.5 minutes a corner in the
    clean-clone run of ``.ci/run`` at commit 86a17a8, beside seven other
-   benches. The planted fault rb3_one_unit, caught by the model bench's
-   ip1db_high row at slow_cold (-21.43 dBm), runs that bench at all four
-   corners two at a time, and took 1229 s of that run's 2628 s.
+   benches (7.9 to 11.1 minutes at commit 171ea20). The planted fault
+   rb3_one_unit, caught by the model bench's ip1db_high row at slow_cold
+   (-21.43 dBm), runs that bench at all four corners two at a time, and
+   took 1229 s of the first run's 2628 s and 1156 s of the second's 2446 s.
 
 Cause
    The detector costs device evaluations, not time steps. Stage 2's
