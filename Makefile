@@ -87,7 +87,7 @@ logic-smoke: logic
 # signed off even when an earlier one fails.
 test:
 	@mkdir -p build; \
-	$(TCLSH) tests/all.tcl > build/unit.log 2>&1 & unit=$$!; \
+	$(MAKE) --no-print-directory unit > build/unit.log 2>&1 & unit=$$!; \
 	$(MAKE) --no-print-directory signoff; status=$$?; \
 	wait $$unit || status=1; \
 	echo "== Tcl tests (build/unit.log)"; cat build/unit.log; \

@@ -58,7 +58,7 @@ Cstate    range_state 0         10f
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(clk) v(clk) v(strong) v(range_sel) v(sel_high) v(range_state) v(vddd)
+save v(clk) v(strong) v(range_sel) v(sel_high) v(range_state) v(vddd)
 tran 2p 82n 0 5p
 
 * thresholds
