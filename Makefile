@@ -11,7 +11,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -n 
 
 CROSSED := fast_hot_low,fast_hbt_slow_passives,slow_hbt_fast_passives
 
-.PHONY: all table test unit signoff pending crossed layout extract logic logic-smoke layout-png step-sweep detector-sweep datasheet clean
+.PHONY: all table test unit signoff pending crossed layout extract logic flow logic-smoke layout-png step-sweep detector-sweep datasheet clean
 
 all: test
 
@@ -65,6 +65,11 @@ logic: $(LOGIC)
 $(LOGIC): rtl/range_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ rtl/range_ctrl.sv
+
+# The kit's OpenROAD flow on the logic, into build/flow. flow is phony,
+# because the folder of that name would make it look up to date.
+flow:
+	$(TCLSH) flow/flow.tcl
 
 # Loop decisions at hold 0 between the kit's cells. The corners run one at a
 # time, because signoff sim wants a deck run at several corners to use vdd,

@@ -5,7 +5,8 @@
 // (Pin = |in|^2 / 100 ohm) and the voltage across the 50 ohm load at rfout.
 // Between stages the envelope is a current, the interstage node's voltage
 // over the node's small-signal impedance, so the stage gains are in S, A/A
-// and ohm. Every stage follows the law of
+// and ohm. stage1_i and stage1_q carry stage 1's output current at m1, the
+// node that the power detector senses. Every stage follows the law of
 // model/fit.tcl:
 //
 //   u = gain r / sat,   v = (r / expand_at)^2
@@ -71,7 +72,9 @@ module ka_driver #(
     input  real  in_q,
     input  logic range,
     output real  out_i,
-    output real  out_q
+    output real  out_q,
+    output real  stage1_i,
+    output real  stage1_q
 );
 
     localparam real RADIAN = 3.14159265358979323846/180.0;
@@ -83,6 +86,9 @@ module ka_driver #(
 
     real i1_i, i1_q;
     real i2_i, i2_q;
+
+    assign stage1_i = i1_i;
+    assign stage1_q = i1_q;
 
     // -------------------------------------------------------------------------
     // Stage law

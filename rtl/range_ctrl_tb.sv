@@ -8,131 +8,37 @@
 
 module range_ctrl_tb;
 
-    localparam real PERIOD = 2.0;       // 500 MHz
-    localparam real AFTER  = 0.2;       // stimulus lands this long after an edge
-    localparam int  SYNC   = 2;         // synchroniser depth
-
-    logic       clk    = 1'b0;
     logic       run    = 1'b0;
-    logic       rst_n  = 1'b1;
     logic       auto   = 1'b0;
-    logic       range  = 1'b0;
     logic [1:0] hold   = 2'd0;
-    logic       freeze = 1'b0;
     logic       strong = 1'b0;
-    logic       range_state, range_sel, sel_high;
-
-    range_ctrl dut (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .auto        (auto),
-        .range       (range),
-        .hold        (hold),
-        .freeze      (freeze),
-        .strong      (strong),
-        .range_state (range_state),
-        .range_sel   (range_sel),
-        .sel_high    (sel_high)
-    );
-
-    always #(PERIOD / 2) if (run) clk = !clk;
 
     // -------------------------------------------------------------------------
-    // Monitors
-    // -------------------------------------------------------------------------
-    // Two changes of range_sel in one time step are a glitch in zero-delay
-    // simulation, which is the only kind that the RTL can show.
-
-    int  edges       = 0;
-    int  changes     = 0;
-    int  glitches    = 0;
-    int  mismatches  = 0;
-    real last_change = -1.0;
-
-    always @(posedge clk) edges++;
-
-    always @(range_sel) begin
-        changes++;
-        if ($realtime == last_change) glitches++;
-        last_change = $realtime;
-    end
-
-    always @(range_sel, sel_high, range_state) begin
-        #0;
-        if (sel_high !== range_sel || range_state !== range_sel) mismatches++;
-    end
-
-    // -------------------------------------------------------------------------
-    // Checks
+    // Range logic, monitors and checks
     // -------------------------------------------------------------------------
 
-    int    misses = 0;
-    string missed = "";
+    localparam int NAME_WIDTH  = 34;
+    localparam int VALUE_WIDTH = 6;
 
-    task automatic check(input string name, input int got, input int want);
-        if (got == want) begin
-            $display("ok    %-34s %6d", name, got);
-        end else begin
-            $display("MISS  %-34s %6d (want %0d)", name, got, want);
-            misses++;
-            missed = {missed, " ", name};
-        end
-    endtask
-
-    task automatic check_level(input string name, input logic want);
-        if (range_sel === want) begin
-            $display("ok    %-34s %6b", name, range_sel);
-        end else begin
-            $display("MISS  %-34s %6b (want %b)", name, range_sel, want);
-            misses++;
-            missed = {missed, " ", name};
-        end
-    endtask
+    `include "range_bench.svh"
 
     // -------------------------------------------------------------------------
-    // Stimulus helpers
+    // Stimulus
     // -------------------------------------------------------------------------
-
-    task automatic cycles(input int count);
-        repeat (count) @(posedge clk);
-        #(AFTER);
-    endtask
-
-    // Clock edges from now until range_sel changes, or 0 if it does not
-    // change within limit edges.
-    task automatic edges_to_change(input int limit, output int taken);
-        int seen;
-        seen  = changes;
-        taken = 0;
-        for (int i = 1; i <= limit && taken == 0; i++) begin
-            cycles(1);
-            if (changes != seen) taken = i;
-        end
-    endtask
 
     // Reset with the pin low and the clock stopped, then the pin set to the
     // given range, the clock started, and auto raised with an input that
     // agrees with the range. The pin then turns over to show that the loop
     // holds the range.
     task automatic start_auto(input logic high, input logic [1:0] setting);
-        run    = 1'b0;
-        auto   = 1'b0;
-        range  = 1'b0;
-        freeze = 1'b0;
+        idle(setting);
         strong = !high;
-        hold   = setting;
         #(AFTER);
         rst_n = 1'b0;
         #(AFTER);
         range = high;
         #(4 * PERIOD);
-        rst_n = 1'b1;
-        run   = 1'b1;
-        cycles(4);
-        auto = 1'b1;
-        cycles(8);
-        range = !high;
-        cycles(4);
+        release_into_auto(high);
         if (high) check_level("auto-holds-high", 1'b1);
         else      check_level("auto-holds-low", 1'b0);
     endtask
@@ -141,7 +47,7 @@ module range_ctrl_tb;
     // to the next one with the input turned straight back.
     task automatic decision_and_dwell(input logic [1:0] setting);
         int n, m, taken;
-        n = 2 << (3 * setting);
+        n = samples(setting);
         m = 2 * n;
         start_auto(1'b1, setting);
         strong = 1'b1;
@@ -184,20 +90,9 @@ module range_ctrl_tb;
         range = 1'b1;
         #(PERIOD);
         mark = changes;
-        run    = 1'b1;
-        freeze = 1'b1;
-        cycles(4);
-        auto = 1'b1;
-        cycles(12);
-        check("v2-changes-in-freeze", changes - mark, 0);
+        v2_into_freeze(mark);
         check_level("v2-high-in-freeze", 1'b1);
-        freeze = 1'b0;
-        cycles(12);
-        check("v2-changes-after-freeze", changes - mark, 0);
-        range = 1'b0;
-        cycles(6);
-        check_level("v2-loop-holds-high", 1'b1);
-        check("v2-changes-pin-dropped", changes - mark, 0);
+        v2_after_freeze(mark);
 
         // V2 with auto rising as the clock starts, no cycles before it
         run   = 1'b0;
@@ -319,11 +214,11 @@ module range_ctrl_tb;
         check("zero-width-glitches", glitches, 0);
         check("output-mismatches", mismatches, 0);
 
-        if (misses == 0) begin
+        if (failures == 0) begin
             $display("PASS");
             $finish(0);
         end
-        $display("FAIL %0d miss(es):%s", misses, missed);
+        $display("FAIL %0d miss(es):%s", failures, missed);
         $fatal(1, "range_ctrl_tb failed");
     end
 

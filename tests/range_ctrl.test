@@ -29,9 +29,10 @@ proc rc::require {tool} {
 
 proc rc::compile {name sources} {
     variable tmp
+    variable rtl
     require iverilog
     set image [file join $tmp $name.vvp]
-    if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} msg]} {
+    if {[catch {exec iverilog -g2012 -I $rtl -o $image {*}$sources 2>@1} msg]} {
         error "iverilog: $msg"
     }
     return $image
