@@ -12,6 +12,7 @@ set small_signal   0.2
 set compression    1.0
 set known_ranges   {high low}
 set collectors     {vce_q2 vce_q3}
+set vce_max        1.6    ;# V, npn13G2 model card
 set strong_level   0.5
 set monotonic_db   1.0
 set trips          {high up low down}
@@ -129,6 +130,28 @@ proc peaks_at {peaks k frac} {
     list $q2 $q3
 }
 
+# Greatest input at which neither collector passes vce_max, interpolated
+# between the last level within it and the first beyond it. Returns
+# {pin bound}. A record that never passes gives its last level as a lower
+# bound (bound 1), and one already past at its first level gives that level
+# as an upper bound (bound -1).
+proc collector_limit {pins peaks} {
+    global vce_max
+    set k 0
+    foreach pin $pins pair $peaks {
+        set peak [tcl::mathfunc::max {*}$pair]
+        if {$peak > $vce_max} {
+            if {$k == 0} { return [list $pin -1] }
+            set frac [expr {($vce_max - $last)/($peak - $last)}]
+            return [list [expr {$last_pin + $frac*($pin - $last_pin)}] 0]
+        }
+        set last $peak
+        set last_pin $pin
+        incr k
+    }
+    list [lindex $pins end] 1
+}
+
 # -----------------------------------------------------------------------------
 # Comparator
 # -----------------------------------------------------------------------------
@@ -220,6 +243,9 @@ rf::run compression {
         rf::figure vce_q2_${range}_v     $vce_q2
         rf::figure vce_q3_${range}_v     $vce_q3
         rf::figure vce_peak_${range}_v   [expr {max($vce_q2, $vce_q3)}]
+        lassign [collector_limit $pins $peaks] pin_limit limit_bound
+        rf::figure pin_vce_max_${range}_dbm   $pin_limit
+        rf::figure pin_vce_max_${range}_bound $limit_bound
 
         # Weak levels above the trip are not counted when strong never
         # reads 1, because the count would pass for want of a trip.

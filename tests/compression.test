@@ -208,13 +208,45 @@ proc cp::expected {range model {reference gain0} {collectors {1.2 0.5 1.5}} {pin
     }
     set vce_q2 [expr {$vdc + $q2*$tone}]
     set vce_q3 [expr {$vdc + $q3*$tone}]
+    lassign [collector_limit $pins $tones $collectors] limit limit_bound
     list ip1db_${range}_dbm point $ip1db ip1db_${range}_bound exact $bound \
         op1db_${range}_dbm point [expr {$ip1db + $gain0 - 1.0}] \
         gain0_${range}_db gain $gain0 gain_max_${range}_db gain $top \
         expansion_${range}_db gain [expr {$top - $gain0}] \
         levels_${range} exact [llength $pins] \
         vce_q2_${range}_v volt $vce_q2 vce_q3_${range}_v volt $vce_q3 \
-        vce_peak_${range}_v volt [expr {max($vce_q2, $vce_q3)}]
+        vce_peak_${range}_v volt [expr {max($vce_q2, $vce_q3)}] \
+        pin_vce_max_${range}_dbm point $limit pin_vce_max_${range}_bound exact $limit_bound
+}
+
+# The input at which the greater collector peak, vdc + q b, first passes
+# 1.6 V, linear in volts between the two levels around it, as the script
+# takes it: {pin bound}, the last level and 1 when it never passes, the first
+# level and -1 when it starts past.
+proc cp::collector_limit {pins tones collectors} {
+    lassign $collectors vdc q2 q3
+    set q [expr {max($q2, $q3)}]
+    set k 0
+    foreach pin $pins tone $tones {
+        set peak [expr {$vdc + $q*$tone}]
+        if {$peak > 1.6} {
+            if {$k == 0} { return [list $pin -1] }
+            set frac [expr {(1.6 - $last)/($peak - $last)}]
+            return [list [expr {$last_pin + $frac*($pin - $last_pin)}] 0]
+        }
+        set last $peak
+        set last_pin $pin
+        incr k
+    }
+    list [lindex $pins end] 1
+}
+
+# Exact input (dBm) at which the output tone of a Rapp model reaches b:
+# g a = b / (1 - (b/vsat)^(2p))^(1/(2p)).
+proc cp::input_for_tone {model b} {
+    lassign $model gain vsat p
+    set x [expr {$b/(1.0 - ($b/$vsat)**(2.0*$p))**(1.0/(2.0*$p))}]
+    dbm [expr {$x/(10.0**($gain/20.0)/2.0)}]
 }
 
 proc cp::generator_options {model} {
@@ -269,7 +301,7 @@ cp::make $cp::dir_short low  -levels 6 {*}[cp::generator_options $cp::weak]
 
 test compression-names {compression.tcl prints its figures, high range first} -body {
     dict keys [cp::rapp_figures]
-} -result {ip1db_high_dbm ip1db_high_bound op1db_high_dbm gain0_high_db gain_max_high_db expansion_high_db levels_high vce_q2_high_v vce_q3_high_v vce_peak_high_v pin_up_dbm pin_up_bound pin_up_res_db weak_above_up_high ip1db_low_dbm ip1db_low_bound op1db_low_dbm gain0_low_db gain_max_low_db expansion_low_db levels_low vce_q2_low_v vce_q3_low_v vce_peak_low_v pin_down_dbm pin_down_bound pin_down_res_db weak_above_down_low backoff_db hysteresis_db}
+} -result {ip1db_high_dbm ip1db_high_bound op1db_high_dbm gain0_high_db gain_max_high_db expansion_high_db levels_high vce_q2_high_v vce_q3_high_v vce_peak_high_v pin_vce_max_high_dbm pin_vce_max_high_bound pin_up_dbm pin_up_bound pin_up_res_db weak_above_up_high ip1db_low_dbm ip1db_low_bound op1db_low_dbm gain0_low_db gain_max_low_db expansion_low_db levels_low vce_q2_low_v vce_q3_low_v vce_peak_low_v pin_vce_max_low_dbm pin_vce_max_low_bound pin_down_dbm pin_down_bound pin_down_res_db weak_above_down_low backoff_db hysteresis_db}
 
 # The hand answer interpolates between the exact gains at the 2 dB levels,
 # as the script does; the step leaves it 0.08 dB (strong) and 0.14 dB (weak)
@@ -343,6 +375,26 @@ test compression-collector-order {the collector peak of the range is the greater
         [cp::expected low $cp::weak gain0 {1.0 0.25 1.0}]]
 } -result {}
 
+# Q3 (q 1.5 on 1.2 V) passes 1.6 V where the output tone reaches 0.2667 V,
+# at -19.35 dBm in for the strong model; the weak model's tone stays under
+# its vsat of 0.2 V and never gets there.
+test compression-collector-limit {the input at which a collector passes 1.6 V, and a bound where none does} -body {
+    set figs [cp::rapp_figures]
+    set true [cp::input_for_tone $cp::strong [expr {0.4/1.5}]]
+    list [format %.2f $true] \
+        [expr {abs([dict get $figs pin_vce_max_high_dbm] - $true) < 0.3}] \
+        [dict get $figs pin_vce_max_high_bound] \
+        [format %.1f [dict get $figs pin_vce_max_low_dbm]] [dict get $figs pin_vce_max_low_bound]
+} -result {-19.35 1 0 -10.0 1}
+
+test compression-collector-limit-first {a collector past 1.6 V at the first level: an upper bound} -body {
+    set dir [cp::folder collector_first]
+    cp::make $dir high -vdc 1.65 {*}[cp::generator_options $cp::strong]
+    cp::copy $dir low $cp::good_low
+    set figs [cp::figures [cp::run $dir]]
+    list [format %.1f [dict get $figs pin_vce_max_high_dbm]] [dict get $figs pin_vce_max_high_bound]
+} -result {-40.0 -1}
+
 test compression-collector-missing {compression.tcl fails on a record without the collector voltages} -body {
     set dir [cp::folder no_collectors]
     cp::make $dir high -vce 0 {*}[cp::generator_options $cp::strong]
@@ -360,11 +412,11 @@ test compression-never {no compression up to the last level: a lower bound, flag
 
 test compression-one-range {-ranges high prints the high range and the back-off} -body {
     dict keys [cp::figures [cp::run $cp::dir_rapp -ranges high]]
-} -result {ip1db_high_dbm ip1db_high_bound op1db_high_dbm gain0_high_db gain_max_high_db expansion_high_db levels_high vce_q2_high_v vce_q3_high_v vce_peak_high_v pin_up_dbm pin_up_bound pin_up_res_db weak_above_up_high backoff_db}
+} -result {ip1db_high_dbm ip1db_high_bound op1db_high_dbm gain0_high_db gain_max_high_db expansion_high_db levels_high vce_q2_high_v vce_q3_high_v vce_peak_high_v pin_vce_max_high_dbm pin_vce_max_high_bound pin_up_dbm pin_up_bound pin_up_res_db weak_above_up_high backoff_db}
 
 test compression-low-range {-ranges low prints the low range alone, with no back-off or hysteresis} -body {
     dict keys [cp::figures [cp::run $cp::dir_rapp -ranges low]]
-} -result {ip1db_low_dbm ip1db_low_bound op1db_low_dbm gain0_low_db gain_max_low_db expansion_low_db levels_low vce_q2_low_v vce_q3_low_v vce_peak_low_v pin_down_dbm pin_down_bound pin_down_res_db weak_above_down_low}
+} -result {ip1db_low_dbm ip1db_low_bound op1db_low_dbm gain0_low_db gain_max_low_db expansion_low_db levels_low vce_q2_low_v vce_q3_low_v vce_peak_low_v pin_vce_max_low_dbm pin_vce_max_low_bound pin_down_dbm pin_down_bound pin_down_res_db weak_above_down_low}
 
 # Five whole dwells and 0.7 ns of a sixth level, at 1 ns dwells measured
 # over 0.3 ns: the levels to -32 dBm are all small-signal.
