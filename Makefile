@@ -180,9 +180,10 @@ detector-sweep:
 # -----------------------------------------------------------------------------
 # Datasheet plots and table, outside CI
 # -----------------------------------------------------------------------------
-# Drawn from the last full sign-off run; needs gnuplot (gnuplot-nox).
+# Drawn from the last full sign-off run; needs gnuplot (gnuplot-nox). RUN
+# names that run in every generated table, for example its commit.
 datasheet:
-	$(TCLSH) doc/plots.tcl build/signoff/ka_driver
+	$(TCLSH) doc/plots.tcl build/signoff/ka_driver $(if $(RUN),-label "$(RUN)")
 
 clean:
 	rm -rf build

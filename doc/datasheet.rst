@@ -10,11 +10,13 @@ the transmit mixer of a 28 GHz radio. It is hard IP on IHP SG13G2, built from
 three common-emitter npn13G2 stages with 50 ohm ports, and it runs from a
 1.14 to 1.26 V supply over -40 to 85 C.
 
-The range pin selects one of two gain ranges. The high range gives the full
-gain and the lowest noise. The low range cuts the currents of stages 2 and 3,
-which lowers the gain by about 10 dB and raises the input compression point.
+The amplifier has two gain ranges. The high range gives the full gain and
+the lowest noise. The low range cuts the currents of stages 2 and 3, which
+lowers the gain by about 10 dB and raises the input compression point.
 Stage 1 keeps its current in both ranges, so the input match and the noise
-figure do not change with the range.
+figure do not change with the range. The range in force is set either by
+the range pin or by a closed loop that keeps the high range for weak inputs
+and moves to the low range before the high range compresses.
 
 Between the stages, a series MIM ahead of each base (C12, C23) and a shunt
 inductor Lb transform the low base resistance of the next stage up toward the
@@ -27,14 +29,36 @@ stability over corners. The output match transforms 50 ohm down to about
 20 ohm at Q3 through a series line and a shunt MIM at rfout.
 
 Each stage is biased by a current mirror from its own reference pin. In the
-low range an inverter on the range pin closes sg13_lv_nmos switches in the
-emitters of the switched reference units, which divides the stage 2 current
-by 6 and the stage 3 current by 2.5.
+low range an inverter on the core's range input closes sg13_lv_nmos switches
+in the emitters of the switched reference units, which divides the stage 2
+current by 6 and the stage 3 current by 2.5.
+
+A power detector senses the signal at m1, in interstage 1 ahead of C12.
+Stage 1 is not switched, so the level at m1 is the input level plus the gain
+of stage 1 in both ranges, and the loop's hysteresis is set by the
+detector's two thresholds rather than by the range step. The rectifier is one npn13G2
+emitter follower behind a 50 fF MIM (Cdet). A replica of 16 separate units,
+which carries no RF, runs at a lower current density and sits VT ln(n) above
+the rectifier's idle level, with n a ratio of unit counts: 14.2 for the upper
+threshold and 2.0 for the lower one. One comparator compares the two filtered
+levels and drives strong. Its threshold follows sel_high, the range in
+force, so the comparator's own offset moves both thresholds alike. The
+detector runs from vcc and takes all of its bias from irefd.
+
+The range logic (range_ctrl) is a standard-cell block on vddd. It reads
+strong and its controls through two-flop synchronisers, counts agreeing
+samples of strong and waits out a dwell after every change (section 4). Its
+output reaches the core's range inverter through an sg13g2_buf_4 and the
+detector's threshold switch through an sg13g2_buf_1, and the comparator
+drives an sg13g2_buf_1 on the logic's side.
 
 The core (HBTs, MIMs, feedback resistors, bias mirrors and range switches) is
 drawn. The input match, the interstage and output networks and the emitter
 inductances are lumped models with a Q of 15 at 28 GHz outside the core, and
-every HBT terminal carries 5 pH of wiring.
+every HBT terminal carries 5 pH of wiring. The detector is not drawn yet and
+is simulated from its schematic with junction areas and an estimated wire
+load of 3 fF a node. The range logic is simulated from its RTL in Icarus,
+and its placed and routed netlist comes from the kit's OpenROAD flow.
 
 ::
 
@@ -42,15 +66,32 @@ every HBT terminal carries 5 pH of wiring.
    rfin ---->| input  |-->|  Q1  |-->| interstage 1 |-->| Q2a,Q2b |-->| interstage 2 |-->| Q3a,Q3b |-->| output |----> rfout
              | match  |   | Nx=4 |   | C12, Lb1,    |   | 2 x 6   |   | C23, Lb2,    |   | 2 x 8   |   | match  |
              | Cin,Lin|   | 73 pH|   | Lc1, 87 ohm  |   | 30 pH   |   | Lc2, 29 ohm  |   | 40 pH   |   | Cout,  |
-             +--------+   +------+   +--------------+   +---------+   +--------------+   +---------+   | Csh    |
-                              ^                              ^                                ^        +--------+
-                              | vb1                          | vb2                            | vb3
-                          +-------+                     +----------+                     +----------+
-   iref1 ---------------->| N = 4 |    iref2 ---------->| N = 12   |    iref3 ---------->| N = 16   |
-                          +-------+                     | r2 = 6   |                     | r3 = 2.5 |
-                                                        +----------+                     +----------+
-                                                             ^                                ^
-   range ----> inverter ----> emitter switches of the switched units ----+---------------------+
+             +--------+   +------+   +------+-------+   +---------+   +--------------+   +---------+   | Csh    |
+                              ^             | m1             ^                                ^        +--------+
+                              | vb1         v                | vb2                            | vb3
+                          +-------+    +----------+     +----------+                     +----------+
+   iref1 ---------------->| N = 4 |    | detector |     | N = 12   |<-- iref2            | N = 16   |<-- iref3
+                          +-------+    | irefd    |     | r2 = 6   |                     | r3 = 2.5 |
+                                       +--+----+--+     +----------+                     +----------+
+                                          |    ^             ^                                ^
+                                   strong |    | sel_high    +----------------+---------------+
+                                          v    |                              |
+                                       +--+----+--+                           | inverter and emitter switches
+   clk, rst_n, auto, range, ---------->| range    |---- range_sel --> buf_4 --+
+   hold[1:0], freeze                   | logic    |---> range_state
+                                       | (vddd)   |
+                                       +----------+
+
+The detector and its link to the logic are drawn below.
+
+::
+
+   m1 --||-- rectifier (1 unit) --RC--> vdet --+
+        Cdet 50 fF                             |-- comparator --> buf_1 --> strong --+
+             replica (16 units) --RC--> vrep --+        ^                             |
+             unit ratio n = 14.2 (upper) or 2.0 (lower) |                             v
+                                                        +---- buf_1 <-- sel_high -- range_ctrl
+             core range input <-- buf_4 <-- range_sel ------------------------------+
 
 The drawn core is shown below.
 
@@ -63,52 +104,64 @@ The drawn core is shown below.
 2. Pins
 =======
 
-The IP has the following pins.
+The IP has the following pins. The control pins are CMOS levels on vddd.
 
-========  =========  =================================================================
-Pin       Direction  Function
-========  =========  =================================================================
-rfin      input      RF input, 50 ohm, DC blocked by Cin
-rfout     output     RF output, 50 ohm, DC blocked by Cout
-vcc       supply     1.14 to 1.26 V
-gnd       ground     RF and DC ground
-iref1     input      stage 1 reference current, PTAT, sourced into the pin
-iref2     input      stage 2 reference current, PTAT, sourced into the pin
-iref3     input      stage 3 reference current, PTAT, sourced into the pin
-range     input      CMOS level, static, high (vcc) for the high range, low for the low range
-========  =========  =================================================================
+===========  =========  ==================================================================
+Pin          Direction  Function
+===========  =========  ==================================================================
+rfin         input      RF input, 50 ohm, DC blocked by Cin
+rfout        output     RF output, 50 ohm, DC blocked by Cout
+vcc          supply     amplifier and detector, 1.14 to 1.26 V
+vddd         supply     range logic and its boundary cells, 1.14 to 1.26 V, kept off vcc
+gnd          ground     RF and DC ground
+iref1        input      stage 1 reference current, PTAT, sourced into the pin
+iref2        input      stage 2 reference current, PTAT, sourced into the pin
+iref3        input      stage 3 reference current, PTAT, sourced into the pin
+irefd        input      detector and comparator reference current, PTAT, sourced into the pin
+clk          input      range logic clock, 500 MHz at most
+rst_n        input      reset, active low, asserted asynchronously and released on the clock
+auto         input      1 the loop sets the range, 0 the range pin does
+range        input      manual range, 1 high and 0 low
+hold[1:0]    input      agreeing samples before a change and dwell after it, static
+freeze       input      1 holds the range in force
+range_state  output     range in force, 1 high and 0 low
+===========  =========  ==================================================================
 
-Each reference pin sits at one Vbe above ground, about 0.85 to 0.95 V.
+Each of iref1 to iref3 sits at about one Vbe above ground, about 0.85 to
+0.95 V.
 
 3. Operating conditions
 =======================
 
 The IP is specified over the conditions below. Every bench applies them
-through one shared fixture, and the figures of section 4 were simulated
+through one shared fixture, and the figures of section 5 were simulated
 under them.
 
 ======================  ======================================================
 Condition               Value
 ======================  ======================================================
 Supply, vcc             1.14 to 1.26 V
-Supply wiring           up to 100 pH in series with 0.2 ohm
+Logic supply, vddd      1.14 to 1.26 V, at the level of vcc
+Supply wiring           up to 100 pH in series with 0.2 ohm, on each supply
 Temperature             -40 to 85 C
 Source and load         50 ohm
 Reference sources       PTAT, each with 1 Mohm and 0.1 pF from the pin to gnd
-Range drive             through 1 kohm, 20 ps edges in the transient bench
+Range drive             through 1 kohm, 20 ps edges in the manual benches
+Clock                   500 MHz at most
 ======================  ======================================================
 
 The benches feed vcc through the greatest supply wiring that the conditions
 allow, so that feedback through vcc shows in every figure. The reference
 currents follow I(T) = I(27 C) (T + 273.15) / 300.15, with T in C.
 
-=====  ===========  ===========  ===========  ==========================
-Pin    -40 C (mA)   27 C (mA)    85 C (mA)    Stage mirror
-=====  ===========  ===========  ===========  ==========================
-iref1  0.971        1.25         1.492        N = 4, not switched
-iref2  0.369        0.475        0.567        N = 12, divided by 6 low
-iref3  1.554        2.0          2.386        N = 16, divided by 2.5 low
-=====  ===========  ===========  ===========  ==========================
+=====  ===========  ===========  ===========  ============================
+Pin    -40 C        27 C         85 C         Use
+=====  ===========  ===========  ===========  ============================
+iref1  0.971 mA     1.25 mA      1.492 mA     stage 1, N = 4, not switched
+iref2  0.369 mA     0.475 mA     0.567 mA     stage 2, N = 12, divided by 6 low
+iref3  1.554 mA     2.0 mA       2.386 mA     stage 3, N = 16, divided by 2.5 low
+irefd  7.77 uA      10 uA        11.93 uA     detector and comparator
+=====  ===========  ===========  ===========  ============================
 
 iref3 is set to 2.0 mA, not 1.9 mA, because the 0.47 ohm series loss of the
 40 pH emitter inductance also drops at DC and would take about 5 % of the
@@ -117,36 +170,103 @@ stage 3 current.
 The sign-off corners are listed below. The corner names are used throughout
 this datasheet.
 
-=========  =======  ======  ======  =============================
-Corner     Process  vcc     Temp    Resistors, MIMs, HBTs
-=========  =======  ======  ======  =============================
-tt         tt       1.20 V  27 C    typical
-slow_hot   ss       1.14 V  85 C    wcs
-slow_cold  ss       1.14 V  -40 C   wcs
-fast_cold  ff       1.26 V  -40 C   bcs
-=========  =======  ======  ======  =============================
+=========  =======  ======  ======  ======  =============================
+Corner     Process  vcc     vddd    Temp    Resistors, MIMs, HBTs
+=========  =======  ======  ======  ======  =============================
+tt         tt       1.20 V  1.20 V  27 C    typical
+slow_hot   ss       1.14 V  1.14 V  85 C    wcs
+slow_cold  ss       1.14 V  1.14 V  -40 C   wcs
+fast_cold  ff       1.26 V  1.26 V  -40 C   bcs
+=========  =======  ======  ======  ======  =============================
 
-4. Electrical characteristics
+4. Range selection
+==================
+
+The range logic holds the range in force and drives range_sel, sel_high and
+range_state with it. The pins auto and freeze select its mode as follows.
+
+===========  ====  ======  ============================================  ===========
+Mode         auto  freeze  Range in force                                Clock
+===========  ====  ======  ============================================  ===========
+Manual       0     0 or 1  the range pin, through a combinational path   not needed
+Closed loop  1     0       the loop's register, set by the detector      running
+Frozen       1     1       the loop's register, held                     running
+===========  ====  ======  ============================================  ===========
+
+In the closed loop, N consecutive strong samples in the high range move the
+range to the low range, and N consecutive weak samples in the low range move
+it back. A disagreeing sample clears the count. After every change the loop
+ignores the detector for a dwell of M cycles, so that the bias, the supply
+and the detector settle. freeze holds the range through a transmit slot and
+clears the count. hold[1:0] sets N and M and must be static while the loop
+runs.
+
+While the clock runs in manual use, the loop's register loads the
+synchronised range pin every cycle, so a change to the closed loop finds the
+register at the pin's level. auto passes its own two-flop synchroniser, and
+the path to the core moves from the pin to the register one cycle after the
+register's path is enabled, so a change of mode cannot glitch range_sel. The
+clock must run for four cycles before auto rises. A change of auto while
+freeze is high takes effect when freeze falls, so the range holds through
+the frozen slot.
+
+rst_n clears the register to the low range and the counters to zero. It is
+asserted asynchronously and released through a two-flop synchroniser. During
+reset the mode is manual and the range pin is in force, so reset must be
+asserted with the range pin low.
+
+The hold setting gives the decision times below at a 500 MHz clock. A
+decision counts the clock edges from the first disagreeing sample at the
+logic's strong input to the change of range_sel, which is N samples and the
+two-flop synchroniser. The change back comes at the earliest M + N edges
+after a change, because the dwell runs first and the synchroniser's delay
+falls inside it. The range logic's testbench (rtl/range_ctrl_tb.sv) checks
+both counts at every setting. The detector's own delay comes on top, about
+4 ns near a threshold.
+
+=========  ======  ======  ==========  ==========  ==============  ==============
+hold[1:0]  N       M       Decision    Decision    Dwell and       Dwell and
+                           (cycles)    (ns)        decision        decision (ns)
+                                                   (cycles)
+=========  ======  ======  ==========  ==========  ==============  ==============
+0          2       4       4           8           6               12
+1          16      32      18          36          48              96
+2          128     256     130         260         384             768
+3          1024    2048    1026        2052        3072            6144
+=========  ======  ======  ==========  ==========  ==============  ==============
+
+5. Electrical characteristics
 =============================
+
+5.1 Sign-off rows
+-----------------
 
 The table gives every row that sign-off judges: the locked rows of the
 specification and the rows that the project added. Each row is judged at the
 four corners of section 3 unless its Source says otherwise, and the mismatch
 rows over 30 fixed-seed samples at tt. The stage-1 current row is the only
 row of the drawn core's own sign-off (signoff/ka_driver_core.toml), which
-runs at tt, slow_hot and fast_cold.
+runs at tt, slow_hot and fast_cold. The logic rows take no analog corner and
+stand under tt. The logic bench runs the range logic in Icarus around the
+envelope model of section 7 with a model of the detector, and the flow bench
+places and routes it with the kit's stock OpenROAD flow and times it at the
+kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a
+5 % derate.
 
 The Source column says what was simulated. An extracted core is the drawn
 core extracted with capacitance only, with the lumped networks, the 5 pH
-terminal wiring and 5 fF of port wiring at rfin and rfout around it. A row
-from the envelope model is measured on the model of section 6 after it was
-fitted to the extracted core at the same corner. A stretch row is reported
+terminal wiring and 5 fF of port wiring at rfin and rfout around it. A
+detector schematic is the schematic of section 1 with its estimated wire
+loads. Sign-off marks a row "on the schematic" when any cell of its netlist
+is a schematic, which holds for every bench with the detector in it. A row
+from the envelope model is measured on the model of section 7 after it was
+fitted to the transistors at the same corner. A stretch row is reported
 and gates nothing. A row marked pending is on the list of open items in
-section 7, and a row that is not measured has no figure in the run named in
+section 8, and a row that is not measured has no figure in the run named in
 its Run column.
 
-The runs named here are the sign-off runs that .ci/run made on a clean clone
-of commit 641fb2f, in 1168 s of wall time on eight cores.
+Every generated table names the run folder that it was filled from and the
+time at which that run was written.
 
 .. generated characteristics begin
 
@@ -477,7 +597,116 @@ corner lies above it.
 
 .. generated characteristics end
 
-5. Typical curves
+5.2 Closed loop
+---------------
+
+The closed-loop transient (transient bench) runs the whole IP from reset with
+auto high, hold 0 and a 500 MHz clock, and drives rfin with a 28 GHz tone at
+-38 dBm for 22 ns, -14 dBm for 22 ns and -38 dBm again for 19 ns. Each
+interval must end in its own range (high, low, high) with no extra change,
+and a loop error is a wrong, missing or extra change. Each decision is timed
+from the start of its interval. The first includes the reset, released at
+2 ns, and the clock cycles before the loop takes the path.
+
+The thresholds come from the compression bench, which records the comparator
+at every 1.5 ns level of its stepped tone, 1 dB a step near the thresholds.
+Pin_up is the midpoint between the last level that reads weak and the first
+that reads strong in the high range, and Pin_down the same in the low range,
+where the comparator takes the lower threshold. The back-off is the high
+range's input P1dB from the same sweep less Pin_up, and the hysteresis is
+Pin_up less Pin_down. Because the comparator decides slowly near a
+threshold (section 4), a 1.5 ns level can read Pin_up one or two levels
+late.
+
+.. generated loop begin
+
+Not filled yet. doc/plots.tcl fills this table from a full sign-off run.
+
+.. generated loop end
+
+5.3 Rated input
+---------------
+
+The rated input of a range is the greatest available input power at 28 GHz
+at which the collector peaks of Q2 and Q3 stay at or below 1.6 V, the
+vce_max of the npn13G2 model card. It is interpolated between the two levels
+of the compression sweep on either side of it. Above it the transistors run
+outside the range that their model is fitted to. In the low range, which is
+class AB at its drive, the collectors pass 1.6 V before the chain loses
+1 dB (section 8).
+
+.. generated rated-input begin
+
+Not filled yet. doc/plots.tcl fills this table from a full sign-off run.
+
+.. generated rated-input end
+
+5.4 Range logic and power
+-------------------------
+
+The flow bench places and routes range_ctrl on a 150 um by 150 um die with
+the kit's stock OpenROAD flow. The power row counts the vcc current, the four
+reference currents at the supply voltage and the vddd current of the
+boundary cells, but not the range logic, whose power comes from the flow at
+500 MHz. The two are added below.
+
+.. generated logic begin
+
+This table is generated by doc/plots.tcl from the flow bench in the run folder
+build/doc_flow (signoff sim of the bench at tt on the working tree that
+follows commit 7288e15), written 2026-12-21 04:38 UTC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - Value
+     - Unit
+
+   * - Standard cells, fill left out
+     - 182
+     -
+
+   * - Standard-cell area
+     - 2817.8
+     - um2
+
+   * - Power at 500 MHz, slow Liberty corner
+     - 0.969
+     - mW
+
+   * - Power at 500 MHz, fast Liberty corner
+     - 1.48
+     - mW
+
+The power of the amplifier comes from the power bench at tt in the run folder
+build/doc_power (signoff sim of the bench at tt on the working tree that
+follows commit 7288e15), written 2026-12-21 04:33 UTC, simulated on the
+extracted core and detector schematic. The range logic's is the greater of its
+two Liberty corners in the flow bench above, at 500 MHz. The two were
+simulated apart, and their sum is taken by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Part
+     - Power (mW)
+
+   * - Amplifier, detector and boundary cells at tt, greater range
+       (power.pdc_mw)
+     - 35.28
+
+   * - Range logic, fast Liberty corner (flow.logic_power_fast_mw)
+     - 1.48
+
+   * - Sum
+     - 36.76
+
+.. generated logic end
+
+6. Typical curves
 =================
 
 Every curve below is drawn from the simulation results in a sign-off run
@@ -486,7 +715,6 @@ The S-parameters come from the sparam bench and the noise figure from the
 noise bench, in which the input-referred noise is referred to the EMF of a
 50 ohm source at 290 K. The output power of the transistors is fitted to each
 2 dB step of the compression bench's stepped 28 GHz tone.
-
 .. generated curves begin
 
 These figures are generated by doc/plots.tcl from the run folder
@@ -529,7 +757,30 @@ build/signoff/ka_driver.
 
 .. generated curves end
 
-6. Use of the envelope model
+6.1 Closed loop
+---------------
+
+The closed-loop plot shows the transient of section 5.2 at tt. The range
+trace is the core's range input, after the sg13g2_buf_4, scaled to vddd.
+
+.. generated loop-plot begin
+
+This figure is generated by doc/plots.tcl.
+
+.. figure:: plots/closed_loop_tt.png
+
+   The closed loop at tt against time: the available input power, the output
+   power into 50 ohm and the range at the core's input, simulated on the
+   extracted core and detector schematic in the run folder build/sim_transient
+   (signoff sim of the transient bench at tt on the working tree that follows
+   commit 7288e15), written 2026-12-21 04:14 UTC. Each power is fitted over
+   one 28 GHz cycle. The dashed line is the range that each interval must end
+   in. The decisions took 17.17, 9.16 and 11.17 ns from the starts of their
+   intervals, and the bench counted 0 loop errors.
+
+.. generated loop-plot end
+
+7. Use of the envelope model
 ============================
 
 model/ka_driver.sv is a real-number SystemVerilog model of the signal path at
@@ -601,17 +852,15 @@ and the range takes effect at once, whereas the circuit settles over a few
 nanoseconds after a range edge. It runs under Icarus Verilog with
 ``iverilog -g2012``. model/sweep.sv and model/ka_driver_tb.sv include
 model/envelope.svh, so they are compiled with ``-I model``.
-
-7. Open items
+8. Open items
 =============
 
 The following items are open. Sign-off ends with ``SIGNOFF OPEN`` rather than
 ``SIGNOFF PASS`` while any of them stands.
-
 .. generated open-items begin
 
 This list is generated by doc/plots.tcl from signoff/pending, as it stood on
-2026-12-20 13:27 UTC.
+2026-12-21 04:44 UTC.
 
 .. list-table::
    :header-rows: 1
@@ -620,19 +869,43 @@ This list is generated by doc/plots.tcl from signoff/pending, as it stood on
    * - Item
      - Reason
 
-   * - ``power_detector``
-     - the power detector with closed-loop range selection is not built yet
+   * - ``range_logic_flow``
+     - the range logic has no OpenROAD flow script yet
+
+   * - ``ka_driver:spec:backoff``
+     - 2.49 dB at tt, -0.97 at slow_hot, 1.32 at slow_cold, 5.89 at fast_cold
+       (compression, extracted core and detector schematic); the thresholds
+       are PTAT at m1, while stage 1's gain to m1 spreads 12.7 to 15.7 dB over
+       the corners and no PTAT law fits both cold corners, and the
+       comparator's delay near its trip point reads Pin_up one or two 1 dB
+       steps late in the 1.5 ns dwell
+
+   * - ``ka_driver:spec:logic_routed``
+     - the range logic has no OpenROAD flow run yet
+
+   * - ``ka_driver:spec:logic_setup_slow``
+     - the range logic has no OpenROAD flow run yet
+
+   * - ``ka_driver:spec:logic_hold_slow``
+     - the range logic has no OpenROAD flow run yet
+
+   * - ``ka_driver:spec:logic_setup_fast``
+     - the range logic has no OpenROAD flow run yet
+
+   * - ``ka_driver:spec:logic_hold_fast``
+     - the range logic has no OpenROAD flow run yet
 
    * - ``ka_driver:spec:expansion_low``
-     - 4.36 dB at fast_cold (2.52 dB at tt) on the extracted core; Q2 at about
-       1 mA and Q3 at about 6 mA in the low range are class AB at their drive,
-       and the gain rises with the drive before it compresses; the attempts on
-       record show it out of reach without a base feed for Q2 that is stiff in
-       current
+     - 4.30 dB at fast_cold (2.44 dB at tt) on the extracted core with the
+       detector; Q2 at about 1 mA and Q3 at about 6 mA in the low range are
+       class AB at their drive, and the gain rises with the drive before it
+       compresses; the attempts on record show it out of reach without a base
+       feed for Q2 that is stiff in current
 
    * - ``ka_driver:spec:collector_peak_low``
-     - 2.09 V at fast_cold (1.65 V at best) on the extracted core; the low
-       range compresses at a higher drive than the high range, and the
-       collectors swing past vce_max before it does; it waits on expansion_low
+     - 2.07 V at fast_cold (1.65 V at best) on the extracted core with the
+       detector; the low range compresses at a higher drive than the high
+       range, and the collectors swing past vce_max before it does; it waits
+       on expansion_low
 
 .. generated open-items end
