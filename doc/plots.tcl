@@ -374,6 +374,12 @@ proc spread {name values} {
     set greatest [lrange [lindex $values [lindex $order end]] 0 1]
     set at [lsearch -exact $wheres tt]
     set samples [lsearch -all -regexp $wheres {^tt sample [0-9]+$}]
+
+    # a row with a statistic holds one figure, over its samples at tt
+    if {[llength $values] == 1 && [regexp {^tt, (.+)$} [lindex $wheres 0] -> statistic]} {
+        set typical [lrange [lindex $values 0] 0 1]
+        return [list $least $typical $greatest "$statistic at tt" 0]
+    }
     if {$at >= 0} {
         set typical [lrange [lindex $values $at] 0 1]
         set mean 0
@@ -662,6 +668,9 @@ proc row_source {one row values} {
     if {[dict exists $bench_words $bench]} { return [dict get $bench_words $bench] }
     set run [dict get $one run]
     set where [lindex $values 0 0]
+
+    # a statistic over the samples stands under "tt, sigma of 30 samples"
+    if {[regexp {^tt, } $where]} { set where "tt sample 1" }
     if {[file isfile [file join [bench_folder $run $bench $where] cells.spice]]} {
         return [deck_source $run $bench $where]
     }

@@ -2,9 +2,7 @@
 // range_bench.svh   Range logic, monitors and checks for its testbenches
 // =============================================================================
 // Included inside a testbench module that declares run, auto, hold and strong
-// with its own start values, and NAME_WIDTH and VALUE_WIDTH. It is named from
-// the project root, because the runs that compile the testbenches give no
-// include folder for rtl.
+// with its own start values, and NAME_WIDTH and VALUE_WIDTH.
 
 // -----------------------------------------------------------------------------
 // Range logic and clock

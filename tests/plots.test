@@ -381,6 +381,38 @@ test plots-loop-plot-missing {a run without transient.dat fails} -body {
     pt::error_of [pt::run transient/tt/transient.dat {}] closed_loop_figure
 } -match glob -result {RF MEAS: */spec/transient/tt/transient.dat: no such file}
 
+# -----------------------------------------------------------------------------
+# Spread of a sign-off row
+# -----------------------------------------------------------------------------
+# Each value is {where value netlist unit}, as read from values.csv.
+
+test plots-spread-corners {least, typical and greatest over corners, in either order} -body {
+    $pt::tool eval {
+        list [spread gain {{slow_hot 14.7 layout dB} {tt 17.7 layout dB} {fast_cold 20.1 layout dB}}] \
+             [spread gain {{fast_cold 20.1 layout dB} {tt 17.7 layout dB} {slow_hot 14.7 layout dB}}]
+    }
+} -result {{{slow_hot 14.7} {tt 17.7} {fast_cold 20.1} {3 corners} 0} {{slow_hot 14.7} {tt 17.7} {fast_cold 20.1} {3 corners} 0}}
+
+test plots-spread-statistic {a row with a statistic gives its one figure over its samples at tt} -body {
+    $pt::tool eval {
+        spread offset {{{tt, sigma of 30 samples} 3.16 schematic mV}}
+    }
+} -result {{{tt, sigma of 30 samples} 3.16} {{tt, sigma of 30 samples} 3.16} {{tt, sigma of 30 samples} 3.16} {sigma of 30 samples at tt} 0}
+
+test plots-spread-no-typical {a row of corners without tt fails} -body {
+    pt::error_of {} {spread gain {{slow_hot 14.7 layout dB} {fast_cold 20.1 layout dB}}}
+} -result {RF MEAS: row gain has no figure at tt (corners: slow_hot, fast_cold)}
+
+test plots-source-statistic {a row with a statistic names the cells of its first sample's folder} -body {
+    set run [file join $pt::tmp statistic]
+    file mkdir [file join $run spec detector tt_sample_1]
+    set chan [open [file join $run spec detector tt_sample_1 cells.spice] w]
+    puts $chan "* ka_driver_detector"
+    close $chan
+    $pt::tool eval [list row_source [dict create run $run] [dict create bench detector] \
+                        {{{tt, sigma of 30 samples} 3.16 schematic mV}}]
+} -result {detector schematic}
+
 interp delete $pt::tool
 file delete -force $pt::tmp
 cleanupTests
