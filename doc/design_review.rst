@@ -278,10 +278,11 @@ detector schematic), unless the row says otherwise.
        vce_max. Instead, the datasheet rates each range's input at the
        greatest level at which every collector holds 1.6 V, from
        compression.pin_vce_max_high_dbm and pin_vce_max_low_dbm with their
-       bound flags. Those figures are new since commit 171ea20, and only a
-       ``signoff sim`` run of the compression bench at tt has printed them
-       (-14.03 and -9.53 dBm, extracted core and detector schematic, on the
-       working tree that follows commit 7288e15).
+       bound flags, printed with no row. In the clean-clone run of
+       ``.ci/run`` at commit e352235 (extracted core and detector
+       schematic) they are -14.03, -10.36, -11.77 and -16.32 dBm in the
+       high range and -9.53, -6.48, -8.07 and -12.05 dBm in the low range
+       at tt, slow_hot, slow_cold and fast_cold.
    * - P4
      - A detector at rfout sees the range step. With its thresholds 14 dB
        apart, a 12 dB step and two opposite 1 dB comparator offsets leave
@@ -357,8 +358,7 @@ the row says so and why.
        register one clock after the register's path is enabled, so no
        glitch can form; a change of auto during freeze keeps the range.
      - Logic bench, logic.logic_failures (row logic_bench): 0 in the
-       ``signoff sim`` run of the logic bench on the working tree that
-       follows commit 7288e15, not yet in a full sign-off run. Its case 6
+       clean-clone run of ``.ci/run`` at commit e352235. Its case 6
        (mode changes) runs this sequence in the checks v2-manual-no-clock,
        v2-register-low, v2-changes-in-freeze, v2-changes-after-freeze,
        v2-loop-holds-high, v2-changes-pin-dropped and v2-glitches-runts,
@@ -407,12 +407,10 @@ the row says so and why.
      - The lock had no closed-loop, logic or flow rows and no vddd.
      - medium
      - Fixed in the lock, which the project copies.
-     - Lock check of ``signoff run`` in the clean-clone run at commit
-       171ea20, where the closed-loop rows were judged and the logic and
-       flow rows stood on the pending list. vddd is set at every corner.
-       The logic and flow rows have since been run only by ``signoff sim``
-       on the working tree that follows commit 7288e15 (README, section
-       3), all met: logic bench, logic.logic_failures 0 of 261 checks and
+     - Lock check of ``signoff run`` in the clean-clone run of ``.ci/run``
+       at commit e352235, where the closed-loop, logic and flow rows were
+       judged. vddd is set at every corner. The logic and flow rows were
+       all met there: logic bench, logic.logic_failures 0 of 261 checks and
        logic.reset_unknowns 0 over 18 reset checks; flow bench,
        flow.route_violations 0, and the setup and hold slack at 500 MHz
        with a 5 % derate 0.070 and 0.276 ns at the slow Liberty corner and
@@ -469,10 +467,9 @@ it.
      - Test cases transient-settle-phase-0.7 and -2.2 of tests/meas.test,
        each within 0.1 % of the hand value; the case at 0.7 rad is no
        longer a listed miss. Both passed, with the two other settling
-       cases, in ``tclsh tests/meas.test -match transient-settle*`` on the
-       working tree that follows commit 7288e15. The transient bench's
-       settle_ns and settle_low_ns (2.71 and 3.97 ns at tt in the
-       ``signoff sim`` run of that bench on the same tree) use the fit.
+       cases, in the Tcl suite of the clean-clone run of ``.ci/run`` at
+       commit e352235. The transient bench's settle_ns and settle_low_ns
+       (2.71 and 3.97 ns at tt in the same run) use the fit.
    * - M3
      - ``make table`` ended with make's Error 1 on rows that sign-off
        reads as open, and ran its benches one after another.
@@ -520,8 +517,7 @@ each finding, its fix and the run that covers it.
        the checks range-sel-glitches and range-sel-runts over the whole
        run, logic.logic_failures 0; logic.reset_unknowns (row
        logic_reset) 0 over 18 reset checks. Both figures come from the
-       ``signoff sim`` run of the logic bench on the working tree that
-       follows commit 7288e15.
+       clean-clone run of ``.ci/run`` at commit e352235.
    * - N2
      - ``make signoff`` stopped at the first configuration that failed, so
        the core's own sign-off was not run while the top level failed, and
@@ -540,7 +536,7 @@ each finding, its fix and the run that covers it.
      - low
      - doc/plots.tcl reads which cells were extracted from the cells.spice
        of each bench folder.
-     - doc/plots.tcl on the ``signoff sim`` runs of the transient and
-       compression benches at tt on the working tree that follows commit
-       7288e15: every table and caption names the extracted core and the
-       detector schematic.
+     - ``make datasheet`` on the clean-clone run of ``.ci/run`` at commit
+       e352235: every table and caption names the extracted core and the
+       detector schematic, or the detector schematic alone for the
+       detector bench.
