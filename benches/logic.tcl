@@ -9,17 +9,6 @@ source [file join $root meas rf.tcl]
 # Simulation
 # -----------------------------------------------------------------------------
 
-proc run_folder {} {
-    global env root
-    if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-        set dir $env(SIGNOFF_DIR)
-    } else {
-        set dir [file join $root build logic]
-    }
-    file mkdir $dir
-    return $dir
-}
-
 # Compiles and runs rtl/range_loop_tb.sv in dir and returns its log's path.
 proc simulate {dir} {
     global root
@@ -120,7 +109,7 @@ proc parse_log {text} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     rf::run logic {
-        set result [parse_log [rf::slurp [simulate [run_folder]]]]
+        set result [parse_log [rf::slurp [simulate [rf::work_folder [file join $root build logic]]]]]
         foreach name [dict get $result missed] {
             puts stderr "logic: MISS $name"
         }

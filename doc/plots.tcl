@@ -75,10 +75,6 @@ proc run_time {run} {
     clock format [file mtime $path] -gmt 1 -format "%Y-%m-%d %H:%M UTC"
 }
 
-proc finite {x} {
-    expr {[string is double -strict $x] && $x == $x && abs($x) != Inf}
-}
-
 # =============================================================================
 # Sign-off configurations
 # =============================================================================
@@ -210,7 +206,7 @@ proc config_rows {path} {
         }
         foreach key {min max} {
             set bar [dict get $row $key]
-            if {$bar ne "" && ![finite $bar]} { rf::fail "$path: row $name: $key is $bar" }
+            if {$bar ne "" && ![rf::finite $bar]} { rf::fail "$path: row $name: $key is $bar" }
         }
         lappend rows $row
     }
@@ -242,7 +238,7 @@ proc read_values {run} {
             rf::fail "$path line $lineno: [llength $fields] fields, the header has [llength $header]"
         }
         set value [lindex $fields $at(value)]
-        if {![finite $value]} { rf::fail "$path line $lineno: value \"$value\" is not a finite number" }
+        if {![rf::finite $value]} { rf::fail "$path line $lineno: value \"$value\" is not a finite number" }
         set netlist [lindex $fields $at(netlist)]
         if {$netlist ni {schematic configured layout}} {
             rf::fail "$path line $lineno: unknown netlist \"$netlist\""
@@ -992,7 +988,7 @@ proc figure {run bench where name} {
         rf::fail "[shown $path]: $name printed with [llength $values] values ([join $values {, }])"
     }
     set value [lindex $values 0]
-    if {![finite $value]} { rf::fail "[shown $path]: $name = $value is not a finite number" }
+    if {![rf::finite $value]} { rf::fail "[shown $path]: $name = $value is not a finite number" }
     return $value
 }
 

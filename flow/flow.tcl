@@ -15,10 +15,9 @@ namespace eval flow {
 # Report readers
 # =============================================================================
 
-# Tcl takes nan and inf as doubles, which the reports print for a quantity
-# that could not be computed.
+# The reports print nan or inf for a quantity that could not be computed.
 proc flow::number {value what} {
-    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+    if {![rf::finite $value]} {
         rf::fail "$what is not a number ($value)"
     }
     return $value
@@ -126,7 +125,6 @@ proc flow::run {root work} {
     foreach folder {logs objects reports results} {
         file delete -force [file join $work $folder]
     }
-    file mkdir $work
 
     set log [file join $work flow.log]
     set command [list make -C $work -f [file join $env(FLOW_HOME) Makefile] \
@@ -143,11 +141,7 @@ proc flow::run {root work} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     rf::run flow {
         set start [clock milliseconds]
-        if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-            set work [file normalize $env(SIGNOFF_DIR)]
-        } else {
-            set work [file join $root build flow]
-        }
+        set work [rf::work_folder [file join $root build flow]]
         flow::run $root $work
 
         set tail [file join $flow::platform $flow::design base]

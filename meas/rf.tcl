@@ -17,10 +17,14 @@ proc rf::fail {args} {
     return -code error -errorcode {RF MEAS} [join $args " "]
 }
 
+# Tcl takes nan and inf as doubles
+proc rf::finite {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) != Inf}
+}
+
 proc rf::figure {name value} {
     variable figures
-    if {![string is double -strict $value] || $value != $value
-            || abs($value) == Inf} {
+    if {![finite $value]} {
         fail "figure $name is not a finite number ($value)"
     }
     lappend figures $name $value
@@ -61,6 +65,17 @@ proc rf::options {argv defaults} {
         dict set opts $name [expr {double($value)}]
     }
     return $opts
+}
+
+# The run folder under signoff, or fallback when a bench runs by hand
+proc rf::work_folder {fallback} {
+    global env
+    set dir $fallback
+    if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+        set dir $env(SIGNOFF_DIR)
+    }
+    file mkdir $dir
+    file normalize $dir
 }
 
 proc rf::datafile {name} {

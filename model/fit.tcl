@@ -26,10 +26,6 @@ proc fit::fail {args} {
     return -code error -errorcode {FIT MODEL} [join $args " "]
 }
 
-proc fit::finite {value} {
-    expr {[string is double -strict $value] && $value == $value && abs($value) != Inf}
-}
-
 # =============================================================================
 # Stage tables
 # =============================================================================
@@ -62,7 +58,7 @@ proc fit::read_table {path} {
             fail "$path line $lineno: [llength $fields] fields, the header has [llength $names]"
         }
         foreach field $fields {
-            if {![regexp $number $field] || ![finite $field]} {
+            if {![regexp $number $field] || ![rf::finite $field]} {
                 fail "$path line $lineno: \"$field\" is not a number"
             }
         }
@@ -425,7 +421,7 @@ proc fit::stage {path} {
     set law [amam $input [dict get $levels gains] [dict get $levels in1db]]
     set law [dict merge $law [ampm $law $input [dict get $levels phase]]]
     foreach name $names {
-        if {![finite [dict get $law $name]]} {
+        if {![rf::finite [dict get $law $name]]} {
             fail "$path: the fit gives $name = [dict get $law $name]"
         }
     }
@@ -462,7 +458,7 @@ proc fit::write_params {path fits} {
             if {![dict exists $fits $stage $name]} {
                 fail "write_params: stage $stage has no $name"
             }
-            if {![finite [dict get $fits $stage $name]]} {
+            if {![rf::finite [dict get $fits $stage $name]]} {
                 fail "write_params: stage $stage has $name = [dict get $fits $stage $name]"
             }
         }
