@@ -44,10 +44,15 @@ layout:
 	status=$$?; rm -rf $$tmp; exit $$status
 
 # The amplifier's benches simulate the reduced netlist, in which parallel MOS
-# fingers are merged and shorted dummies dropped (layout/reduce.tcl).
+# fingers are merged and shorted dummies dropped (layout/reduce.tcl). That
+# extraction holds capacitance only. The stage straps' resistances come from
+# a second, RC extraction (layout/straps.tcl), and the top level places them
+# in series at the HBT terminals.
 extract: layout
 	signoff extract signoff/ka_driver_core.toml ka_driver_core
 	$(TCLSH) layout/reduce.tcl build/extracted/ka_driver_core.spice build/extracted/ka_driver_core.reduced.spice
+	signoff extract layout/ka_driver_core_rc.toml ka_driver_core --to build/extracted/rc
+	$(TCLSH) layout/straps.tcl build/extracted/rc/ka_driver_core.spice build/extracted/ka_driver_core.straps.sp
 
 layout-png: layout
 	$(KLAYOUT) -r layout/render.py -rd gds=build/gds/ka_driver_core.gds \
@@ -131,7 +136,7 @@ SWEEP_CORNERS := tt,slow_hot,slow_cold,fast_cold
 comma         := ,
 SWEEP_RUNS    := build/step_sweep/spec/step_sweep
 
-step-sweep:
+step-sweep: extract
 	@status=0; \
 	signoff sim benches/sweep.toml step_sweep --corner $(SWEEP_CORNERS) --samples 0 -j 3 --out build/step_sweep || status=1; \
 	{ echo "# made by: make step-sweep (benches/step_sweep.sp on the schematic, high range with iref2/ratio2 and iref3/ratio3)"; \

@@ -2,6 +2,9 @@
 * ka_driver.sp   Top level: core, networks, detector, logic boundary
 * =============================================================================
 * The kit's standard cells (sg13g2_buf_*) come from the sign-off header.
+* The strap resistances (strap_b1 to strap_e3) come from the RC extraction
+* of the drawn core, which make extract writes.
+.include build/extracted/ka_driver_core.straps.sp
 .include ip/passives.sp
 .include ip/input_match.sp
 .include ip/interstage.sp
@@ -17,19 +20,19 @@ xcore   rfin b1x cbp b1 c1 e1 m1 b2x b2 c2 e2 m2 b3x b3 c3 e3 c3x rfout
 +       vcc gnd iref1 iref2 iref3 range_core  ka_driver_core
 
 * -----------------------------------------------------------------------------
-* HBT terminal wiring, 5 pH each
+* HBT terminal wiring, strap resistance and 5 pH each
 * -----------------------------------------------------------------------------
 * Stages 2 and 3 are two devices side by side, so one terminal inductance
 * carries both; that is the pessimistic case against two in parallel.
-xtb1    b1x   b1     terminal_5ph
-xtc1    c1    c1x    terminal_5ph
-xte1    e1    e1d    terminal_5ph
-xtb2    b2x   b2     terminal_5ph
-xtc2    c2    c2x    terminal_5ph
-xte2    e2    e2d    terminal_5ph
-xtb3    b3x   b3     terminal_5ph
-xtc3    c3    c3w    terminal_5ph
-xte3    e3    e3d    terminal_5ph
+xtb1    b1    b1x    terminal  r={strap_b1}
+xtc1    c1    c1x    terminal  r={strap_c1}
+xte1    e1    e1d    terminal  r={strap_e1}
+xtb2    b2    b2x    terminal  r={strap_b2}
+xtc2    c2    c2x    terminal  r={strap_c2}
+xte2    e2    e2d    terminal  r={strap_e2}
+xtb3    b3    b3x    terminal  r={strap_b3}
+xtc3    c3    c3w    terminal  r={strap_c3}
+xte3    e3    e3d    terminal  r={strap_e3}
 
 * -----------------------------------------------------------------------------
 * Networks

@@ -36,10 +36,12 @@ Cend_b   b    gnd  {cend}
 .ends line_q15
 
 * -----------------------------------------------------------------------------
-* HBT terminal wiring, 5 pH
+* HBT terminal wiring, strap resistance and 5 pH
 * -----------------------------------------------------------------------------
-* RC extraction sees no inductance, so every bench places this at each HBT
-* terminal between the core pin and the network.
-.subckt terminal_5ph a b
-xwire    a  b  inductor_q15 l=5p
-.ends terminal_5ph
+* RC extraction sees no inductance, and the core's extraction carries no
+* wire resistance, so every bench places this at each HBT terminal between
+* the core pin and the network. r is the strap's resistance in ohm.
+.subckt terminal a b r=0
+Rstrap   a    mid  {r}
+xwire    mid  b    inductor_q15 l=5p
+.ends terminal
