@@ -69,6 +69,10 @@ VCC_Y    = -22.0             # vcc rail from the left edge
 GAP      = 4.0               # between the two HBTs of a stage
 NPN_HALF = 3.35              # npn13G2 outline beyond its outer emitters
 NPN_STEP = 1.85              # emitter pitch of npn13G2
+EMITTER  = {1: 5.5, 2: 6.0, 3: 9.0}  # emitter strap's reach past the gap's centre, by stage
+COLLECT  = 3.0               # collector strap width
+SPLIT    = 1.5               # emitter strap to collector strap
+RF_GAP   = 1.0               # collector strap to Rf
 RING     = 0.6               # Metal5 plate of a cmim beyond its MIM
 EDGE_GAP = 1.0
 LEFT     = CVCC + 2 * RING   # width of the bypass column
@@ -381,9 +385,11 @@ def column(kind, feed=0, base=(1, 1)):
 # Stage HBTs
 # -----------------------------------------------------------------------------
 # Two HBTs of a stage are mirror images about the gap between them, where
-# their strips join and rise to the top edge: base on Metal4, emitter on
-# Metal3, collector on Metal2. Cf sits over the left HBT and Rf to the right
-# of the straps. A single HBT has the gap on its right.
+# their strips join and rise to the top edge. The emitter strap stands on
+# the HBTs' Metal2 emitter bars over the gap and rises on Metal2 to Metal5,
+# the collector strap beside it on Metal2 to Metal4, the base strap on
+# Metal4 under the edge of Cf. Cf sits over the left HBT and Rf beyond the
+# collector strap. A single HBT has the gap on its right.
 
 def stage_block(stage, nx, count):
     sheet = Sheet(f"stage{stage}")
@@ -398,46 +404,55 @@ def stage_block(stage, nx, count):
         outlines.append((gap + GAP / 2, gap + GAP / 2 + outline))
         width = gap + GAP / 2 + outline
     else:
-        width = gap + 7.6
+        width = gap + EMITTER[stage] + SPLIT + COLLECT + RF_GAP + float(FEEDBACK[stage][0][:-1]) + 2.5
     for left, right in outlines:
         sheet.device("ptap1", {"w": f"{right - left - 0.6:.2f}u", "l": "1u"}, left + 0.3, PLANE_TIE)
     sheet.box("m1", 0, RAIL[0], width, RAIL[1])
 
+    # A via costs 9 ohm and a square of Metal2 0.088 ohm, so the emitter
+    # strap carries on the emitter bars' own Metal2 and the collector meets
+    # its strap through a whole field of Via1. The straps keep 1 um from the
+    # base strap and Cf, whose capacitance to the emitter costs gain.
+    emitter = (gap - 0.4, gap + EMITTER[stage])
+    collector = (emitter[1] + SPLIT, emitter[1] + SPLIT + COLLECT)
+
     # emitter
     sheet.box("m2", gap - 4.5, -0.785, gap + 4.5, 0.77)
-    sheet.stack("m2", "m3", gap - 0.9, -0.785, gap + 0.9, 0.77)
-    sheet.box("m3", gap - 0.9, -0.785, gap + 0.9, TOP)
+    sheet.stack("m2", "m5", emitter[0], -0.785, emitter[1], TOP)
 
-    # collector
-    sheet.box("m1", gap - 4.5, 1.02, gap + 4.5, 1.46)
-    sheet.stack("m1", "m2", gap + 1.4, 1.02, gap + 2.8, 2.4)
-    sheet.box("m2", gap + 1.4, 1.02, gap + 2.8, TOP)
+    # collector, a Metal1 plate under the emitter strap from the left HBT
+    sheet.box("m1", gap - 4.5, 1.02, collector[1], 3.0)
+    sheet.stack("m1", "m2", collector[0], 1.02, collector[1], RAIL[0] - 0.24)
+    sheet.stack("m2", "m4", collector[0], 1.02, collector[1], TOP)
 
     # base
-    sheet.box("m1", gap - 4.5, -1.26, gap + 4.5, -1.02)
+    sheet.box("m1", gap - 4.5, -1.26, gap + 4.5 if count == 2 else gap - 1.4, -1.02)
     sheet.box("m1", gap - 2.8, -3.0, gap - 1.4, -1.02)
     sheet.stack("m1", "m4", gap - 2.8, -3.0, gap - 1.4, -1.6)
-    sheet.box("m4", gap - 2.8, -3.0, gap - 1.4, TOP)
+    sheet.box("m4", gap - 4.2, -3.0, gap - 1.4, TOP)
 
     # Cf, base plate on the base strap
     rf_w, rf_l, side = FEEDBACK[stage]
     cf = sheet.mim(side, gap - 1.4 - side - 2 * RING, CF_Y - RING)
     sheet.stack("m4", "m5", gap - 2.0, cf[1], gap - 1.4, cf[3])
 
-    # Rf from the collector strap, its far head up to the top plate of Cf
+    # Rf from the collector strap, its far head up to the top plate of Cf.
+    # Rf and its far head stay clear of the collector strap: capacitance
+    # between them bypasses Rf.
     width_rf, length_rf = float(rf_w[:-1]), float(rf_l[:-1])
-    x = gap + 3.4
+    x = collector[1] + RF_GAP
+    head_x = x + width_rf + 0.5
     sheet.device("rppd", {"w": rf_w, "l": rf_l}, x, RF_Y)
-    sheet.box("m1", gap + 1.4, RF_Y - 0.7, x + width_rf - 0.02, RF_Y - 0.13)
-    sheet.stack("m1", "m2", gap + 1.4, RF_Y - 0.7, gap + 2.8, RF_Y - 0.13)
+    sheet.box("m1", collector[0], RF_Y - 0.7, x + width_rf - 0.02, RF_Y - 0.13)
+    sheet.stack("m1", "m2", collector[0], RF_Y - 0.7, collector[1], RF_Y - 0.13)
     head_y = RF_Y + length_rf + 0.13
     sheet.box("m1", x + 0.02, head_y, x + width_rf + 2.3, head_y + 0.3)
-    sheet.stack("m1", "tm1", x + width_rf + 0.5, head_y, x + width_rf + 2.3, head_y + 1.8)
+    sheet.stack("m1", "tm1", head_x, head_y, x + width_rf + 2.3, head_y + 1.8)
     sheet.box("tm1", cf[2] - 1.0, head_y, x + width_rf + 2.3, head_y + 1.8)
     assert x + width_rf + 2.3 <= width, f"Rf of stage {stage} outside its block"
     assert cf[0] - RING >= 0, f"Cf of stage {stage} outside its block"
-    return sheet.cell, width, {f"b{stage}": ("m4", gap - 2.1), f"e{stage}": ("m3", gap),
-                               f"c{stage}": ("m2", gap + 2.1)}
+    return sheet.cell, width, {f"b{stage}": ("m4", gap - 2.1), f"e{stage}": ("m3", sum(emitter) / 2),
+                               f"c{stage}": ("m2", sum(collector) / 2)}
 
 
 # -----------------------------------------------------------------------------
