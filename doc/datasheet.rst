@@ -55,7 +55,8 @@ drives an sg13g2_buf_1 on the logic's side.
 The core (HBTs, MIMs, feedback resistors, bias mirrors and range switches) is
 drawn. The input match, the interstage and output networks and the emitter
 inductances are lumped models with a Q of 15 at 28 GHz outside the core, and
-every HBT terminal carries 5 pH of wiring. The detector is not drawn yet and
+every HBT terminal carries 5 pH of wiring and the resistance of its strap
+from an RC extraction of the core. The detector is not drawn yet and
 is simulated from its schematic with junction areas and an estimated wire
 load of 3 fF a node. The range logic is simulated from its RTL in Icarus,
 and its placed and routed netlist comes from the kit's OpenROAD flow.
@@ -255,7 +256,8 @@ kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a
 
 The Source column says what was simulated. An extracted core is the drawn
 core extracted with capacitance only, with the lumped networks, the 5 pH
-terminal wiring and 5 fF of port wiring at rfin and rfout around it. A
+terminal wiring, each stage strap's resistance from an RC extraction of the
+core and 5 fF of port wiring at rfin and rfout around it. A
 detector schematic is the schematic of section 1 with its estimated wire
 loads. Sign-off marks a row "on the schematic" when any cell of its netlist
 is a schematic, which holds for every bench with the detector in it. A row

@@ -485,6 +485,13 @@ it.
        miss, a miss off the list, a pending row of another configuration,
        a row not measured, a log with no judged row, a missing pending
        list).
+   * - M4
+     - Strap resistance was in no bench; counted, the gain fell to
+       11.50 dB at slow_hot.
+     - high
+     - Straps counted from RC extraction; emitter on the bars' Metal2,
+       collector on Via1.
+     - Row gain_high: 14.10 dB at slow_hot, CI at b34e9d4.
 
 6. Findings on the range logic and the datasheet
 ================================================
