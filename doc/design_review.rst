@@ -491,7 +491,7 @@ it.
      - high
      - Straps counted from RC extraction; emitter on the bars' Metal2,
        collector on Via1.
-     - Row gain_high: 14.10 dB at slow_hot, CI at b34e9d4.
+     - Row gain_high: 14.10 dB at slow_hot, CI at 079b312.
 
 6. Findings on the range logic and the datasheet
 ================================================
