@@ -396,6 +396,8 @@ def stage_block(stage, nx, count):
     span = (nx - 1) * NPN_STEP
     params = {"Nx": nx}
     outline = span + 2 * NPN_HALF
+    rf_w, rf_l, side = FEEDBACK[stage]
+    width_rf, length_rf = float(rf_w[:-1]), float(rf_l[:-1])
     sheet.device("npn13G2", params, span + NPN_HALF if count == 2 else NPN_HALF, 0, count == 2)
     gap = outline + GAP / 2
     outlines = [(0, outline)]
@@ -404,7 +406,7 @@ def stage_block(stage, nx, count):
         outlines.append((gap + GAP / 2, gap + GAP / 2 + outline))
         width = gap + GAP / 2 + outline
     else:
-        width = gap + EMITTER[stage] + SPLIT + COLLECT + RF_GAP + float(FEEDBACK[stage][0][:-1]) + 2.5
+        width = gap + EMITTER[stage] + SPLIT + COLLECT + RF_GAP + width_rf + 2.5
     for left, right in outlines:
         sheet.device("ptap1", {"w": f"{right - left - 0.6:.2f}u", "l": "1u"}, left + 0.3, PLANE_TIE)
     sheet.box("m1", 0, RAIL[0], width, RAIL[1])
@@ -432,14 +434,12 @@ def stage_block(stage, nx, count):
     sheet.box("m4", gap - 4.2, -3.0, gap - 1.4, TOP)
 
     # Cf, base plate on the base strap
-    rf_w, rf_l, side = FEEDBACK[stage]
     cf = sheet.mim(side, gap - 1.4 - side - 2 * RING, CF_Y - RING)
     sheet.stack("m4", "m5", gap - 2.0, cf[1], gap - 1.4, cf[3])
 
     # Rf from the collector strap, its far head up to the top plate of Cf.
     # Rf and its far head stay clear of the collector strap: capacitance
     # between them bypasses Rf.
-    width_rf, length_rf = float(rf_w[:-1]), float(rf_l[:-1])
     x = collector[1] + RF_GAP
     head_x = x + width_rf + 0.5
     sheet.device("rppd", {"w": rf_w, "l": rf_l}, x, RF_Y)
