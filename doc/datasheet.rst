@@ -1186,8 +1186,8 @@ input 1 dB point, from the stage-1 record in which the whole chain is driven
 from rfin, beside the model's.
 
 The model holds no frequency response, noise, port match or DC behaviour,
-and the range takes effect at once, whereas the circuit settles over a few
-nanoseconds after a range edge. It runs under Icarus Verilog with
+and the range takes effect at once, whereas the circuit does not settle at
+once after a range edge. It runs under Icarus Verilog with
 ``iverilog -g2012``. model/sweep.sv and model/ka_driver_tb.sv include
 model/envelope.svh, so they are compiled with ``-I model``.
 8. Open items

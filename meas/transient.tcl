@@ -214,7 +214,10 @@ rf::run transient {
     }
 
     # Settling is read from the interval's last change, and only when that
-    # change goes to the range the interval must end in.
+    # change goes to the range the interval must end in. Its reference is the
+    # gain over the interval's own final window, which still moves as the
+    # stage currents settle, so the figure is no settling time to the steady
+    # gain.
     foreach {name figure direction} {high settle_ns rising low settle_low_ns falling} {
         set change [lindex [dict get [lindex $intervals [dict get $measured $name]] changes] end]
         if {[lindex $change 1] eq $direction} {
