@@ -1190,6 +1190,7 @@ and the range takes effect at once, whereas the circuit does not settle at
 once after a range edge. It runs under Icarus Verilog with
 ``iverilog -g2012``. model/sweep.sv and model/ka_driver_tb.sv include
 model/envelope.svh, so they are compiled with ``-I model``.
+
 8. Open items
 =============
 

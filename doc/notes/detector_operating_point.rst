@@ -1,6 +1,6 @@
-===============================================
+================================================
 Detector stalled the operating point at slow_hot
-===============================================
+================================================
 
 Failure
    With the detector in place, the S-parameter bench at slow_hot lost its
