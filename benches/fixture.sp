@@ -1,9 +1,11 @@
 * =============================================================================
 * fixture.sp   Supplies and PTAT references of every bench
 * =============================================================================
-* The supply comes through 100 pH and 0.2 ohm, the greatest supply impedance
-* the pin table allows, so that feedback through vcc shows in every figure.
-* The logic supply vddd has its own source and wiring.
+* The supply comes through lwire and rwire, 100 pH and 0.2 ohm unless a row
+* sets them: the greatest supply wiring the pin table allows, so that
+* feedback through vcc shows in every figure. It is not the worst case of
+* every figure, so the row gain_high_wiring sets less.
+* The logic supply vddd has its own source and the same wiring.
 * Each reference is PTAT, sourced into its pin with 1 Mohm and 0.1 pF beside it.
 * iref3 is 2.0 mA rather than 1.9 mA because the 0.47 ohm loss of the 40 pH
 * Le3 also drops at DC, and Q3 would lose 5 % of its current.
@@ -16,16 +18,18 @@
 .param irefd_27 = 10u
 .param ratio2   = 1
 .param ratio3   = 1
+.param lwire    = 100p
+.param rwire    = 0.2
 
 * -----------------------------------------------------------------------------
 * Supply
 * -----------------------------------------------------------------------------
 Vsupply   vsupply  0        {vdd}
-Lsupply   vsupply  vwire    100p
-Rsupply   vwire    vcc      0.2
+Lsupply   vsupply  vwire    {lwire}
+Rsupply   vwire    vcc      {rwire}
 Vlogic    vlogic   0        {vddd}
-Llogic    vlogic   vdwire   100p
-Rlogic    vdwire   vddd     0.2
+Llogic    vlogic   vdwire   {lwire}
+Rlogic    vdwire   vddd     {rwire}
 
 * -----------------------------------------------------------------------------
 * References

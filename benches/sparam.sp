@@ -13,6 +13,11 @@ Vport1    in       0        dc 0 ac 1 portnum 1 z0 50
 Vport2    out      0        dc 0 ac 0 portnum 2 z0 50
 Vrange    rdrive   0        {vdd}
 
+* The switched reference units' emitters hang on open switches in the high
+* range, so every node gets 1 Tohm to ground, as in the KLU benches: without
+* it the operating point needs gmin stepping, most of each run's time.
+.options rshunt=1e12
+
 .include benches/oppoint.sp
 
 * -----------------------------------------------------------------------------
