@@ -37,11 +37,15 @@ xte3    e3    e3d    terminal  r={strap_e3}
 * -----------------------------------------------------------------------------
 * Networks
 * -----------------------------------------------------------------------------
+* The extracted core puts 12.0, 15.0 and 16.7 fF on c1, c2 and c3 (straps
+* and wiring). Lco and the line of interstage 1 are centred with it, and set
+* the high range's upper band edge at slow_hot; 8 % on any element of
+* interstage 2 moves that edge by 0.02 dB at most.
 xle1    e1d   gnd         inductor_q15 l=73p
 xin     b1x   cbp         input_match  lin=420p
-xis1    c1x   m1   vcc gnd interstage  lc=255p z0=87  deg=39 lb=530p   $ 600 pH before the detector; tunes out its 8 fF at m1
+xis1    c1x   m1   vcc gnd interstage  lc=255p z0=87  deg=35 lb=530p   $ 600 pH before the detector; tunes out its 8 fF at m1
 xis2    c2x   m2   vcc gnd interstage  lc=700p z0=29  deg=5.3 lb=720p  $ near real at Q2's collector, 39 ohm at 28 GHz
-xout    c3w   c3x  vcc gnd output_match lco=350p z0=28 deg=5.7  $ with Csh, about 20 ohm at Q3
+xout    c3w   c3x  vcc gnd output_match lco=325p z0=28 deg=5.7  $ with Csh, about 20 ohm at Q3; Lco tunes out c3 with its 16.7 fF
 
 * Emitter inductances of stages 2 and 3. They keep Q2 and Q3 close to class A
 * in the high range, where the gain then compresses without expanding first.
