@@ -10,7 +10,7 @@ namespace eval fit {
     variable min_fitted   6        ;# more than the five AM-AM parameters
     variable compression  1.0      ;# dB
     variable past         1.0      ;# dB of input past the 1 dB point, judged
-    variable iterations   2000
+    variable iterations   10000    ;# a start that runs out is dropped, see note "Stage-law fit out of iterations"
     variable step         1e-6     ;# Jacobian step, in log parameters
     variable ridge        1e-6     ;# AM-PM, deg^2 a level per deg^2 of share
     variable flat_db      0.01     ;# less expansion than this has no AM-PM share
