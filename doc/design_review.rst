@@ -492,6 +492,12 @@ it.
      - Straps counted from RC extraction; emitter on the bars' Metal2,
        collector on Via1.
      - Row gain_high: 14.10 dB at slow_hot, CI at 079b312.
+   * - M5
+     - Benches ran only 100 pH supply wiring; with 2 pH the least gain was
+       13.92 dB at slow_hot.
+     - high
+     - Lco and interstage 1's line re-centred for strap capacitance.
+     - Row gain_high_wiring: 14.33 dB (slow_hot, 5 pH), CI at 0ecb79d.
 
 6. Findings on the range logic and the datasheet
 ================================================

@@ -360,8 +360,10 @@ proc limit_text {row} {
     return "none"
 }
 
-# {least typical greatest over mean}, each figure as {where value}; typical
-# is the figure at tt, or the mean of the samples at tt for a mismatch row
+# {least typical greatest over mark}, each figure as {where value}; typical
+# is the figure at tt (mark 0), the mean of the samples at tt for a mismatch
+# row (mark 1), or the least at tt for a row run at settings of its own,
+# "tt lwire=0 rwire=0" and so on (mark 2)
 proc spread {name values} {
     set numbers [lmap v $values {lindex $v 1}]
     set wheres  [lmap v $values {lindex $v 0}]
@@ -370,6 +372,7 @@ proc spread {name values} {
     set greatest [lrange [lindex $values [lindex $order end]] 0 1]
     set at [lsearch -exact $wheres tt]
     set samples [lsearch -all -regexp $wheres {^tt sample [0-9]+$}]
+    set settings [lsearch -all -regexp $wheres {^tt \S+=}]
 
     # a row with a statistic holds one figure, over its samples at tt
     if {[llength $values] == 1 && [regexp {^tt, (.+)$} [lindex $wheres 0] -> statistic]} {
@@ -382,11 +385,21 @@ proc spread {name values} {
     } elseif {[llength $samples] == [llength $wheres]} {
         set typical [list "" [expr {[tcl::mathop::+ {*}$numbers]/double([llength $numbers])}]]
         set mean 1
+    } elseif {[llength $settings] > 0} {
+        set lowest [lindex $settings 0]
+        foreach i $settings {
+            if {[lindex $numbers $i] < [lindex $numbers $lowest]} { set lowest $i }
+        }
+        set typical [lrange [lindex $values $lowest] 0 1]
+        set mean 2
     } else {
         rf::fail "row $name has no figure at tt (corners: [join $wheres {, }])"
     }
     if {[llength $samples] == [llength $wheres]} {
         set over "[llength $samples] samples at tt"
+    } elseif {$mean == 2} {
+        set corners [lsort -unique [lmap where $wheres {lindex $where 0}]]
+        set over "[llength $corners] corners at [llength $settings] settings"
     } elseif {[llength $wheres] == 1} {
         set over "[lindex $wheres 0] only"
     } else {
@@ -405,7 +418,7 @@ proc bounds {run row values} {
     set flagged {}
     foreach value $values {
         set where [lindex $value 0]
-        set folder [file join $run spec $bench [string map {" " _} $where]]
+        set folder [bench_folder $run $bench $where]
         set log ""
         foreach name {post.log command.log} {
             if {[file isfile [file join $folder $name]]} {
@@ -499,9 +512,12 @@ proc characteristics_block {loaded open_items} {
                     }
                     lappend figures $text
                 }
-                if {$mean} {
+                if {$mean == 1} {
                     lset figures 1 "[lindex $figures 1] (mean)"
                     dict set notes mean 1
+                } elseif {$mean == 2} {
+                    lset figures 1 "[lindex $figures 1] (least at tt)"
+                    dict set notes settings 1
                 }
             }
             lappend lines {*}[list_row [list $about [limit_text $row] {*}$figures \
@@ -510,6 +526,9 @@ proc characteristics_block {loaded open_items} {
     }
     if {[dict exists $notes mean]} {
         lappend lines {*}[wrap "A typical figure marked (mean) is the mean of the samples of a mismatch row." ""] ""
+    }
+    if {[dict exists $notes settings]} {
+        lappend lines {*}[wrap "A typical figure marked (least at tt) is the least of a row's figures over its own settings at tt, such as the supply wiring of row gain_high_wiring." ""] ""
     }
     if {[dict exists $notes bound]} {
         lappend lines {*}[wrap "A figure marked (bound) is the last input level of a compression sweep that ended before the gain had dropped by 1 dB, so the compression point at that corner lies above it." ""] ""
@@ -674,7 +693,7 @@ proc row_source {one row values} {
 }
 
 proc bench_folder {run bench where} {
-    file join $run spec $bench [string map {" " _} $where]
+    file join $run spec $bench [string map {" " _ = _} $where]
 }
 
 # cells.spice heads each cell with "* NAME", and a cell simulated from the

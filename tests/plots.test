@@ -399,6 +399,17 @@ test plots-spread-statistic {a row with a statistic gives its one figure over it
     }
 } -result {{{tt, sigma of 30 samples} 3.16} {{tt, sigma of 30 samples} 3.16} {{tt, sigma of 30 samples} 3.16} {sigma of 30 samples at tt} 0}
 
+test plots-spread-settings {a row at settings of its own gives the least at tt as typical} -body {
+    $pt::tool eval {
+        spread gain {{{tt lwire=0 rwire=0} 17.1 layout dB} {{tt lwire=5p rwire=0} 16.6 layout dB}
+                     {{slow_hot lwire=0 rwire=0} 14.5 layout dB} {{slow_hot lwire=5p rwire=0} 14.3 layout dB}}
+    }
+} -result {{{slow_hot lwire=5p rwire=0} 14.3} {{tt lwire=5p rwire=0} 16.6} {{tt lwire=0 rwire=0} 17.1} {2 corners at 2 settings} 2}
+
+test plots-bench-folder-settings {a run at settings of its own has its folder with underscores} -body {
+    $pt::tool eval { bench_folder run sparam {slow_hot lwire=5p rwire=0.2} }
+} -result {run/spec/sparam/slow_hot_lwire_5p_rwire_0.2}
+
 test plots-spread-no-typical {a row of corners without tt fails} -body {
     pt::error_of {} {spread gain {{slow_hot 14.7 layout dB} {fast_cold 20.1 layout dB}}}
 } -result {RF MEAS: row gain has no figure at tt (corners: slow_hot, fast_cold)}

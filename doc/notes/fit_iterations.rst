@@ -19,5 +19,5 @@ Fix
    The limit is 10000 iterations a start, and 12 of the fault's 18 starts
    on that table now end. On the design's own 20 tables of the same run
    the fitted law is the same to five digits as with 2000 on 19 of them,
-   and on the twentieth (stage 3, low range, fast_cold) its residual moves from
-   0.16828 to 0.16826 dB.
+   and on the twentieth (stage 3, low range, fast_cold) its residual
+   moves from 0.16828 to 0.16826 dB.
