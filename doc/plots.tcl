@@ -381,23 +381,23 @@ proc spread {name values} {
     }
     if {$at >= 0} {
         set typical [lrange [lindex $values $at] 0 1]
-        set mean 0
+        set mark 0
     } elseif {[llength $samples] == [llength $wheres]} {
         set typical [list "" [expr {[tcl::mathop::+ {*}$numbers]/double([llength $numbers])}]]
-        set mean 1
+        set mark 1
     } elseif {[llength $settings] > 0} {
-        set lowest [lindex $settings 0]
-        foreach i $settings {
-            if {[lindex $numbers $i] < [lindex $numbers $lowest]} { set lowest $i }
+        # the first of the figures in rising order that lies at tt
+        foreach i $order {
+            if {$i in $settings} { break }
         }
-        set typical [lrange [lindex $values $lowest] 0 1]
-        set mean 2
+        set typical [lrange [lindex $values $i] 0 1]
+        set mark 2
     } else {
         rf::fail "row $name has no figure at tt (corners: [join $wheres {, }])"
     }
     if {[llength $samples] == [llength $wheres]} {
         set over "[llength $samples] samples at tt"
-    } elseif {$mean == 2} {
+    } elseif {$mark == 2} {
         set corners [lsort -unique [lmap where $wheres {lindex $where 0}]]
         set over "[llength $corners] corners at [llength $settings] settings"
     } elseif {[llength $wheres] == 1} {
@@ -405,7 +405,7 @@ proc spread {name values} {
     } else {
         set over "[llength $wheres] corners"
     }
-    list $least $typical $greatest $over $mean
+    list $least $typical $greatest $over $mark
 }
 
 # A compression sweep that ends before the gain has dropped by 1 dB gives
@@ -499,7 +499,7 @@ proc characteristics_block {loaded open_items} {
             set source [source_text $row "" 0]
             if {[dict exists $values $row_name]} {
                 set row_values [dict get $values $row_name]
-                lassign [spread $row_name $row_values] least typical greatest over mean
+                lassign [spread $row_name $row_values] least typical greatest over mark
                 set source "[row_source $one $row $row_values], $over"
                 set flagged [bounds [dict get $one run] $row $row_values]
                 set figures {}
@@ -512,10 +512,10 @@ proc characteristics_block {loaded open_items} {
                     }
                     lappend figures $text
                 }
-                if {$mean == 1} {
+                if {$mark == 1} {
                     lset figures 1 "[lindex $figures 1] (mean)"
                     dict set notes mean 1
-                } elseif {$mean == 2} {
+                } elseif {$mark == 2} {
                     lset figures 1 "[lindex $figures 1] (least at tt)"
                     dict set notes settings 1
                 }
