@@ -155,14 +155,12 @@ The benches feed vcc and vddd each through 100 pH and 0.2 ohm, the greatest
 supply wiring that the conditions allow, so that feedback through vcc shows
 in every figure. That wiring is not the worst case for every figure: the
 high range's gain at the upper band edge is lowest with little or no
-wiring, so the least high-range gain is also given with each supply
-through 0 to 100 pH and 0 or 0.2 ohm (section 5.1). Every other figure was
-judged with 100 pH and 0.2 ohm only. The S-parameter runs of that row, in
-the run of section 5.1, also give the range step at 28 GHz, and with 5 to
-10 pH, which resonates with the on-chip bypass near the band, it falls
-under the 8 dB of its row: 7.36 dB at slow_hot with 7 pH and no
-resistance, 7.47 dB at tt with 10 pH. No row judges the range step over
-the wiring. The reference currents follow
+wiring, and a few pH resonate with the on-chip bypass near the band, so
+the least high-range gain and the range step at 28 GHz are also given with
+each supply through 0 to 100 pH and 0 or 0.2 ohm (section 5.1). Every other
+figure was judged with 100 pH and 0.2 ohm only. Over that wiring the range
+step is 8.20 dB at worst, at slow_hot with 5 pH and no resistance, inside
+the 8 to 12 dB of its row. The reference currents follow
 I(T) = I(27 C) (T + 273.15) / 300.15, with T in C.
 
 =====  ===========  ===========  ===========  ============================

@@ -138,8 +138,8 @@ figures in the last column are from the clean-clone run at commit 171ea20.
      - high
      - Every bench feeds vcc through 100 pH and 0.2 ohm, the pin table
        states that as the greatest supply impedance, and the core bypass
-       (3 pF with a damped 3 pF branch) is sized against it. Without the
-       bypass, k falls to 0.78 at tt and 0.66 at fast_cold.
+       (3 pF with a damped 10.2 pF branch, row S4) is sized against it.
+       Without the bypass, k falls to 0.78 at tt and 0.66 at fast_cold.
      - Sparam bench, sparam.k_min_high (row k_high): 4.72 at worst
        (fast_cold). The planted fault no_vcc_bypass.patch, which deletes
        the bypass, fails row range_step, the row that its configuration
@@ -157,6 +157,13 @@ figures in the last column are from the clean-clone run at commit 171ea20.
        interstage_stability): 0 at every corner. Transient bench,
        transient.spur_low_dbc (row low_range_spurs): -47.1 dBc at worst
        (fast_cold).
+   * - S4
+     - 5 to 10 pH of supply wiring resonated with the 3 pF bypass: range
+       step 7.36 dB at slow_hot.
+     - medium
+     - Rdamp 2 ohm behind 10.2 pF of Cdamp.
+     - Row range_step_wiring: 8.20 dB at worst (slow_hot, 5 pH); CI run
+       at commit COMMIT.
 
 3. Findings on the first landing
 ================================

@@ -43,11 +43,17 @@ xcsh    rfout  gnd    cap_cmim w=11.57e-6 l=11.57e-6           $ 203 fF, shunt a
 * -----------------------------------------------------------------------------
 * Supply bypass
 * -----------------------------------------------------------------------------
-* The bench supply has up to 100 pH of wiring. The damped second capacitor
-* keeps the resonance of that wiring with the bypass below Q = 1.
+* The supply has 0 to 100 pH of wiring. From 5 to 10 pH it resonates with
+* Cvcc at 30 to 38 GHz, where sqrt(L / Cvcc) is 1.3 to 1.8 ohm; with 100 pH
+* it resonates with the whole bypass near 5 GHz, where sqrt(L / 10 pF) is
+* 3 ohm. Rdamp near 2 ohm, behind a Cdamp well above Cvcc, damps both, and
+* holds the range step at 28 GHz at 8.20 dB or more over that wiring at every
+* corner (least at slow_hot with 5 pH).
 xcvcc   vcc    gnd    cap_cmim w=44.67e-6 l=44.67e-6           $ 3 pF, RF ground of every vcc return
-xrdamp  vcc    vdamp  gnd    rppd w=23e-6 l=0.5e-6             $ 8.7 ohm, near sqrt(100 pH / 3 pF); l at the PCell minimum
-xcdamp  vdamp  gnd    cap_cmim w=44.67e-6 l=44.67e-6           $ 3 pF, damping branch
+xrdamp  vcc    vdamp  gnd    rppd w=100e-6 l=0.5e-6            $ 2 ohm, between sqrt(L / C) of both resonances; l at the PCell minimum
+xcdamp1 vdamp  gnd    cap_cmim w=50e-6 l=44.67e-6              $ 3.4 pF, under Rdamp; one cmim holds at most 8 pF
+xcdamp2 vdamp  gnd    cap_cmim w=50e-6 l=44.67e-6              $ 3.4 pF, beside Cdamp1
+xcdamp3 vdamp  gnd    cap_cmim w=51.73e-6 l=44.67e-6           $ 3.5 pF, beside Cvcc in the space that Rdamp's width leaves
 
 * -----------------------------------------------------------------------------
 * Bias

@@ -47,8 +47,10 @@ CIN      = 8.11
 CBP      = 36.46
 COUT     = 25.31
 CSH      = 11.57
-CVCC     = 44.67                        # Cvcc and Cdamp
-RDAMP    = {"w": "23u", "l": "0.5u"}
+CVCC     = 44.67                        # Cvcc
+CDAMP    = (50.0, 44.67)                # each of Cdamp1 and Cdamp2, w by l
+CDAMP3   = 51.73                        # w of Cdamp3, beside Cvcc and as high
+RDAMP    = {"w": "100u", "l": "0.5u"}
 
 # -----------------------------------------------------------------------------
 # Floorplan
@@ -75,7 +77,8 @@ SPLIT    = 1.5               # emitter strap to collector strap
 RF_GAP   = 1.0               # collector strap to Rf
 RING     = 0.6               # Metal5 plate of a cmim beyond its MIM
 EDGE_GAP = 1.0
-LEFT     = CVCC + 2 * RING   # width of the bypass column
+CV_SIDE  = CVCC + 2 * RING   # Cvcc with its plate
+LEFT     = float(RDAMP["w"][:-1]) + 2.4  # width of the bypass column, Rdamp across it
 
 # -----------------------------------------------------------------------------
 # Layers and rules
@@ -169,10 +172,11 @@ class Sheet:
                 raise RuntimeError(f"library SG13_dev has no PCell {name}; check KLAYOUT_PATH and run without -b")
         self.put(devices[key], x, y, mirror)
 
-    def mim(self, side, x, y):
+    def mim(self, side, x, y, height=None):
         """A cmim whose Metal5 plate has its lower left corner at (x, y); gives the MIM box."""
-        self.device("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x + RING, y + RING)
-        return x + RING, y + RING, x + RING + side, y + RING + side
+        height = side if height is None else height
+        self.device("cmim", {"w": f"{side:g}u", "l": f"{height:g}u"}, x + RING, y + RING)
+        return x + RING, y + RING, x + RING + side, y + RING + height
 
     def stack(self, lower, upper, x1, y1, x2, y2):
         first, last = METALS.index(lower), METALS.index(upper)
@@ -547,16 +551,22 @@ def inverter():
 # -----------------------------------------------------------------------------
 # Supply bypass
 # -----------------------------------------------------------------------------
-# Cvcc, Rdamp and Cdamp in a column at the left edge, under Cin. The vcc rail
-# crosses the top plate of Cvcc, and the plates of Cvcc and Cdamp are joined
-# on Metal5 at the right, away from the Rdamp leads.
+# Cvcc in the top left corner of a column at the left edge and Cdamp3 beside
+# it, Rdamp across the column under them, and Cdamp1 and Cdamp2 side by side
+# under Rdamp. The vcc rail crosses the top plate of Cvcc and drops to Metal4
+# in the gap before Cdamp3. The Metal5 plates join across that gap above the
+# rail, and across the Rdamp band away from its leads; the top plate of
+# Cdamp3 reaches the lower lead of Rdamp past its right end.
 
 def bypass(sheet, top):
-    cvcc = sheet.mim(CVCC, 0, top - LEFT)
-    sheet.stack("m2", "m5", LEFT - 6.0, PLANE[0], LEFT - 2.0, PLANE[1])
+    cvcc = sheet.mim(CVCC, 0, top - CV_SIDE)
+    sheet.stack("m2", "m5", CV_SIDE - 6.0, PLANE[0], CV_SIDE - 2.0, PLANE[1])
+    cdamp3 = sheet.mim(CDAMP3, LEFT - CDAMP3 - 2 * RING, top - CV_SIDE, CVCC)
+    assert cdamp3[0] - RING >= CV_SIDE + 3.6, "Cdamp3 over the vcc drop"
+    sheet.box("m5", CV_SIDE - 1.0, top - 4.0, cdamp3[0], top)
 
     # Rdamp between the plates
-    x, y = 1.0, top - LEFT - 3.4
+    x, y = 1.0, top - CV_SIDE - 3.4
     width = float(RDAMP["w"][:-1])
     length = float(RDAMP["l"][:-1])
     sheet.device("rppd", RDAMP, x, y)
@@ -565,9 +575,17 @@ def bypass(sheet, top):
     sheet.box("tm1", x, y + 1.2, x + 2.0, cvcc[1] + 1.0)
     sheet.box("m1", x + width - 2.0, y - 3.0, x + width, y - 0.13)
     sheet.stack("m1", "tm1", x + width - 2.0, y - 3.0, x + width, y - 1.2)
-    cdamp = sheet.mim(CVCC, 0, y - 3.4 - LEFT)
-    sheet.box("tm1", x + width - 2.0, cdamp[3] - 1.0, x + width, y - 1.2)
-    sheet.box("m5", LEFT - 2.0, y - 3.4, LEFT, y + 3.4)
+    sheet.box("tm1", x + width - 2.0, y - 1.2, x + width, cdamp3[1] + 1.0)
+
+    # Cdamp1 and Cdamp2, their plates abutting and their top plates joined
+    # along their upper edge
+    side = CDAMP[0] + 2 * RING
+    first = sheet.mim(CDAMP[0], 0, y - 3.4 - CDAMP[1] - 2 * RING, CDAMP[1])
+    second = sheet.mim(CDAMP[0], LEFT - side, y - 3.4 - CDAMP[1] - 2 * RING, CDAMP[1])
+    sheet.box("tm1", first[0] + 1.0, first[3] - 1.8, second[2] - 1.0, first[3])
+    sheet.box("tm1", x + width - 2.0, second[3] - 1.0, x + width, y - 1.2)
+    sheet.box("m5", CV_SIDE - 2.0, y - 3.4, CV_SIDE, y + 3.4)
+    sheet.box("m5", LEFT - 12.0, y - 3.4, LEFT - 10.0, y + 3.4)
 
 
 # -----------------------------------------------------------------------------
@@ -591,7 +609,7 @@ def core():
     sheet.box("tm1", cbp[0] + 1.0, cbp[3] - 1.0, cbp[0] + 2.8, TOP)
     sheet.label("tm1", "cbp", cbp[0] + 1.9, TOP - 0.3)
     for metal in ("m1", "m2"):
-        sheet.box(metal, LEFT - 6.0, PLANE[0], x + side + ROW_GAP, PLANE[1])
+        sheet.box(metal, CV_SIDE - 6.0, PLANE[0], x + side + ROW_GAP, PLANE[1])
     sheet.stack("m2", "m5", x + 2.0, PLANE[0], x + 6.0, PLANE[1])
     x += side + ROW_GAP
 
@@ -646,10 +664,10 @@ def core():
 
     # vcc from the left edge under Cbp, then on Metal4 to the inverter
     assert VCC_Y + 0.9 < cbp[1] - RING - 1.0, "vcc rail under Cbp"
-    sheet.box("tm1", 0, VCC_Y - 0.9, LEFT + 2.4, VCC_Y + 0.9)
+    sheet.box("tm1", 0, VCC_Y - 0.9, CV_SIDE + 2.4, VCC_Y + 0.9)
     sheet.label("tm1", "vcc", 0.3, VCC_Y)
-    sheet.stack("m4", "tm1", LEFT + 0.6, VCC_Y - 0.9, LEFT + 2.4, VCC_Y + 0.9)
-    sheet.box("m4", LEFT + 0.6, VCC_Y - 0.4, inverter_x + vcc_x + 1.0, VCC_Y + 0.4)
+    sheet.stack("m4", "tm1", CV_SIDE + 0.6, VCC_Y - 0.9, CV_SIDE + 2.4, VCC_Y + 0.9)
+    sheet.box("m4", CV_SIDE + 0.6, VCC_Y - 0.4, inverter_x + vcc_x + 1.0, VCC_Y + 0.4)
     sheet.box("m4", inverter_x + vcc_x, VCC_Y - 0.4, inverter_x + vcc_x + 1.0, INVERTER_Y + vcc_y2)
 
     # output: Cout in the top right corner, Csh under it on the plane
