@@ -163,7 +163,7 @@ figures in the last column are from the clean-clone run at commit 171ea20.
      - medium
      - Rdamp 2 ohm behind 10.2 pF of Cdamp.
      - Row range_step_wiring: 8.20 dB at worst (slow_hot, 5 pH); CI run
-       at commit COMMIT.
+       at commit 3b564b6.
 
 3. Findings on the first landing
 ================================

@@ -44,9 +44,9 @@ xcsh    rfout  gnd    cap_cmim w=11.57e-6 l=11.57e-6           $ 203 fF, shunt a
 * Supply bypass
 * -----------------------------------------------------------------------------
 * The supply has 0 to 100 pH of wiring. From 5 to 10 pH it resonates with
-* Cvcc at 30 to 38 GHz, where sqrt(L / Cvcc) is 1.3 to 1.8 ohm; with 100 pH
-* it resonates with the whole bypass near 5 GHz, where sqrt(L / 10 pF) is
-* 3 ohm. Rdamp near 2 ohm, behind a Cdamp well above Cvcc, damps both, and
+* Cvcc near 29 to 41 GHz, where sqrt(L / Cvcc) is 1.3 to 1.8 ohm; 100 pH
+* resonates with the whole 13.2 pF near 4.4 GHz, where sqrt(L / C) is
+* 2.8 ohm. Rdamp near 2 ohm, behind a Cdamp well above Cvcc, damps both, and
 * holds the range step at 28 GHz at 8.20 dB or more over that wiring at every
 * corner (least at slow_hot with 5 pH).
 xcvcc   vcc    gnd    cap_cmim w=44.67e-6 l=44.67e-6           $ 3 pF, RF ground of every vcc return
