@@ -51,6 +51,7 @@ CVCC     = 44.67                        # Cvcc
 CDAMP    = (50.0, 44.67)                # each of Cdamp1 and Cdamp2, w by l
 CDAMP3   = 51.73                        # w of Cdamp3, beside Cvcc and as high
 RDAMP    = {"w": "100u", "l": "0.5u"}
+RDAMP_W  = float(RDAMP["w"][:-1])       # um, across the bypass column
 
 # -----------------------------------------------------------------------------
 # Floorplan
@@ -78,7 +79,7 @@ RF_GAP   = 1.0               # collector strap to Rf
 RING     = 0.6               # Metal5 plate of a cmim beyond its MIM
 EDGE_GAP = 1.0
 CV_SIDE  = CVCC + 2 * RING   # Cvcc with its plate
-LEFT     = float(RDAMP["w"][:-1]) + 2.4  # width of the bypass column, Rdamp across it
+LEFT     = RDAMP_W + 2.4     # width of the bypass column, Rdamp across it
 
 # -----------------------------------------------------------------------------
 # Layers and rules
@@ -567,7 +568,7 @@ def bypass(sheet, top):
 
     # Rdamp between the plates
     x, y = 1.0, top - CV_SIDE - 3.4
-    width = float(RDAMP["w"][:-1])
+    width = RDAMP_W
     length = float(RDAMP["l"][:-1])
     sheet.device("rppd", RDAMP, x, y)
     sheet.box("m1", x, y + length + 0.13, x + 2.0, y + 3.0)
@@ -575,7 +576,6 @@ def bypass(sheet, top):
     sheet.box("tm1", x, y + 1.2, x + 2.0, cvcc[1] + 1.0)
     sheet.box("m1", x + width - 2.0, y - 3.0, x + width, y - 0.13)
     sheet.stack("m1", "tm1", x + width - 2.0, y - 3.0, x + width, y - 1.2)
-    sheet.box("tm1", x + width - 2.0, y - 1.2, x + width, cdamp3[1] + 1.0)
 
     # Cdamp1 and Cdamp2, their plates abutting and their top plates joined
     # along their upper edge
@@ -583,7 +583,7 @@ def bypass(sheet, top):
     first = sheet.mim(CDAMP[0], 0, y - 3.4 - CDAMP[1] - 2 * RING, CDAMP[1])
     second = sheet.mim(CDAMP[0], LEFT - side, y - 3.4 - CDAMP[1] - 2 * RING, CDAMP[1])
     sheet.box("tm1", first[0] + 1.0, first[3] - 1.8, second[2] - 1.0, first[3])
-    sheet.box("tm1", x + width - 2.0, second[3] - 1.0, x + width, y - 1.2)
+    sheet.box("tm1", x + width - 2.0, second[3] - 1.0, x + width, cdamp3[1] + 1.0)
     sheet.box("m5", CV_SIDE - 2.0, y - 3.4, CV_SIDE, y + 3.4)
     sheet.box("m5", LEFT - 12.0, y - 3.4, LEFT - 10.0, y + 3.4)
 
