@@ -54,6 +54,11 @@ Fix
    5.72 dB at fast_cold; expansion_low 4.14 dB and collector_peak_low
    2.05 V at worst (fast_cold), each lower than before at every corner.
 
+   The first drawing joined the top plates of Cdamp1 and Cdamp2 with a
+   TopMetal1 bar 1.0 um high, which the kit's deck failed where it crosses
+   the gap between the two MIMs (TM1.a, 1.64 um least width); the bar is
+   1.8 um high.
+
    With the bypass drawn, the transient bench's operating point at
    slow_hot was lost under KLU; the design failure note "Operating point
    lost under KLU at slow_hot" gives its cause and fix.
